@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements
+and the plan, and who worked concrete cases through it by hand. A second reading
+raised three more cases (S1 to S3). Each fault below was shown with a failing case,
+and the plan was changed before the first circuit was written. The last column
+names the bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - ngspice evaluates a resistor's thermal noise at the circuit temperature
+       whatever its instance temperature, so a source held at 290 K by its
+       instance temperature reads a true 6.36 dB as 5.5 dB at ss_hot.
+     - serious
+     - The source resistor is noiseless (noisy=0) and the reduction adds
+       4 k 290 50 per hertz, referred to the EMF.
+     - ``nfka`` known answer at every corner; ``noise`` and ``bare`` benches
+   * - R2
+     - The specified transformer (3.5 nH, k 0.83, Q 8) loses only about 1.8 dB,
+       so the plan's hybrid improved the noise figure by 0.3 dB, short of 1.0 dB.
+     - serious
+     - The bare reference uses the lumped model. The aux pair gets 1.5 mA and
+       must give at least 2.5 dB over the bare transformer at NF_HB of 1.5 dB or less.
+     - ``bare`` bench (``nf_vs_bare``); ``aux`` block bench (``nf_hb_db``, ``boost_db``)
+   * - R3
+     - From tt to ss_hot the least gain over the band falls about 5.5 dB, and the
+       load's noise 2 (T/T0) R_L / (50 A^2) alone then pushes NF above 5.5 dB.
+     - serious
+     - Gain target 25 dB at tt and 19 dB at ss_hot, tank centred near 2.48 GHz
+       with a loaded Q of 5 or less, load coils as large as the tank allows.
+     - ``gain`` and ``nf`` rows at every corner, least over the band
+   * - R4
+     - A series resistor ahead of an aux gate adds f^2 R / 12.5 to F. A 177 ohm
+       phase resistor and a 100 ohm stopper add 0.81 against an allowance of 0.41.
+     - serious
+     - No resistor above about 30 ohm in series ahead of an aux gate. The phase
+       is set by capacitor ratios and the transconductance ratio.
+     - ``aux`` block bench, noise share of each resistor
+   * - R5
+     - Model parameters taken with the aux bias off or k cut see other loads, and
+       the model came out 1.7 to 3.9 dB above the transistors.
+     - serious
+     - Split the drive, not the circuit. A + B is held to the whole circuit
+       within 0.05 dB.
+     - ``aux`` block bench (``split_error_db``); the model bench is not built yet
+   * - R6
+     - The LNA gate node settles with Rbias (Cc + Cgs + Cex), and 7 tau at
+       ss_cold with wcs resistors took 1.03 to 1.4 us.
+     - serious
+     - Cc and Cgs + Cex about 5 pF each, 5 kohm rppd bias resistors. pd also
+       pulls M1's gate low so s1 does not float up in power-down.
+     - ``wakeup`` row at every corner
+   * - R7
+     - omega L / Q without the winding capacitance gives Q 5.7 at 2.4 GHz, and the
+       transformer's loss rises from 1.30 to 1.83 dB.
+     - serious
+     - Series resistance solved so that Im Z / Re Z is 8 at 2.4 GHz and 27 C with
+       the capacitance in place.
+     - ``xfmr_ka`` and ``coil_ka`` known-answer benches
+   * - R8
+     - The follower's gain flattens while the common-source gain follows gm, and
+       DIBL in a plain M2 mirror adds about 18% to the aux current at ff_cold.
+       The imbalance reached about 1.5 dB there.
+     - serious
+     - gm1 Z at or below 1, and M2's reference leg matched to its drain voltage.
+     - ``imbalance`` rows at every corner and under mismatch; ``bias`` block bench
+   * - R9
+     - A tenfold phase resistor moves the gain inside the margins, so that fault
+       could not fail. A patch inside a drawn cell does not reach the extraction.
+     - serious
+     - Circuit faults go in cells outside the core. The secondary's ends swapped
+       at the top level must fail ``spec:gain``.
+     - ``faults`` check of ``signoff run``
+   * - R10
+     - Without the aux pair the secondary touches only the winding and coupling
+       capacitors, so the bare bench has no operating point.
+     - minor
+     - A 1 Mohm DC return on each secondary end, in the bare bench only.
+     - ``bare`` bench operating point
+   * - R11
+     - The kit's corners carry no metal spread, and TopMetal2 sheet resistance
+       spans about 30%.
+     - minor
+     - CI keeps the specification's Q of 8. The spread is run once at ss_hot
+       with 30% more coil resistance.
+     - crossing run, not made yet (listed in ``signoff/pending``)
+   * - S1
+     - The mixer load of 2 kohm and 150 fF is only the baseband term. The
+       harmonic shunt of a 4-phase passive mixer, 1 / sum 1/(n^2 (Z(n fLO) + Rsw)),
+       is low because the LNA's tank is low at harmonics, so gain and noise
+       passed falsely.
+     - serious
+     - See the mixer load section of the README: the load is derived from the
+       full input impedance with a stated switch resistance.
+     - ``ac``, ``noise`` and ``sp`` benches through ``tb/mixer_load.spice``
+   * - S2
+     - With v(rfin) fixed, the transformer drives the secondary through its
+       leakage inductance about 60 degrees behind the aux currents, which
+       capacitor ratios cannot correct.
+     - serious
+     - To be settled by the ``aux`` block bench.
+     - ``aux`` block bench (``phi_deg``)
+   * - S3
+     - The known answer 10 log(1 + T/290) above the pad's loss is wrong away
+       from 290 K. For a pad of loss L ended in a noisy matched load the answer
+       is F = 1 + (2L - 1) T / 290 (10.05 dB for 6 dB at 105 C, not 9.65 dB).
+     - serious
+     - The known-answer bench uses F = 1 + (2L - 1) T / 290. It read 10.055 dB
+       at ss_hot with an error under 0.001 dB.
+     - ``nfka`` bench, row ``noise_known_answer``

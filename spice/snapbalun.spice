@@ -1,0 +1,24 @@
+* Front end: drawn core with the transformer and coils reattached
+.param l_degeneration=0.3n l_load=8.5n
+
+.subckt snapbalun rfin outp outn iref pd vdd gnd
+Xcore rfin pri s1 s2 outp outn srcp srcn iref pd vdd gnd core
+Xbalun pri gnd s1 s2 xfmr
+
+* COILS
+Xls_p srcp gnd gnd coil l={l_degeneration}
+Xls_n srcn gnd gnd coil l={l_degeneration}
+Xload_p outp vdd gnd coil l={l_load}
+Xload_n outn vdd gnd coil l={l_load}
+
+* ESTIMATED WIRE LOADS
+* feeds from the core's edge to the transformer and coils, about 150 um each
+Xwire_rfin rfin gnd cparasitic c=40f
+Xwire_pri pri gnd cparasitic c=40f
+Xwire_s1 s1 gnd cparasitic c=40f
+Xwire_s2 s2 gnd cparasitic c=40f
+Xwire_srcp srcp gnd cparasitic c=30f
+Xwire_srcn srcn gnd cparasitic c=30f
+Xwire_outp outp gnd cparasitic c=40f
+Xwire_outn outn gnd cparasitic c=40f
+.ends snapbalun

@@ -1,0 +1,41 @@
+aux pair headroom
+.param iref=147u
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Voff off 0 0
+Iref vref vaux {iref}
+XMB vaux vaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2  ; 1:10 to M2
+
+* BALUN, NO SIGNAL
+Rsrc rfin 0 50
+Xdut rfin pri s1 s2 vaux off vdd 0 auxpair
+Xt pri 0 s1 s2 xfmr
+Xcc1 s1 x1 cap_cmim w=57.7u l=57.7u
+Xcc2 s2 x2 cap_cmim w=57.7u l=57.7u
+Rdc1 x1 0 1g
+Rdc2 x2 0 1g
+
+.control
+op
+let v_s1 = v(s1)
+let v_s2 = v(s2)
+let i_aux_ma = -i(vdd)*1000
+let m2_margin_v = @n.xdut.xm2.nsg13_lv_nmos[vds]-@n.xdut.xm2.nsg13_lv_nmos[vdss]
+let m1_margin_v = @n.xdut.xm1.nsg13_lv_nmos[vds]-@n.xdut.xm1.nsg13_lv_nmos[vdss]
+let m1_gm_ms = @n.xdut.xm1.nsg13_lv_nmos[gm]*1000
+let m2_gm_ms = @n.xdut.xm2.nsg13_lv_nmos[gm]*1000
+foreach name v_s1 v_s2 i_aux_ma m2_margin_v m1_margin_v m1_gm_ms m2_gm_ms
+ let value = $name
+ echo "$name = $&value"
+end
+
+* OPERATING POINT CROSS-CHECK
+* A failed operating point falls back to a transient one, so the current is read
+* again at the end of a short transient.
+tran 1n 200n
+let i_tran_ma = -i(vdd)[length(i(vdd))-1]*1000
+echo "i_tran_ma = $&i_tran_ma"
+.endc
+.end

@@ -1,0 +1,81 @@
+LNA alone behind a balun secondary stand-in, into the mixer load
+.include tb/mixer_load.spice
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+Vsup vdd vddl dc 0
+
+* SOURCE
+* Floating EMF with its ends held at +-1/2 of it, 12.5 ohm + 1.18 nH per side.
+* The source resistors are noiseless, so F is taken from inoise against 25 ohm at 290 K.
+Vs sp sn dc 0 ac 1
+Ecm sn 0 sp 0 -1
+Rsp sp s1 12.5 noisy=0
+Lsp s1 inp 1.18n
+Rsn sn s2 12.5 noisy=0
+Lsn s2 inn 1.18n
+
+* BIAS
+Ilna vdd vlna dc 39u
+XMbl vlna vlna 0 0 sg13_lv_nmos w=5u l=0.13u ng=1  ; 1:96 replica of M3
+Icas vdd vcas dc 100u
+XMbc vcas vcas 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1  ; Vgs(M5) + 0.3 V
+
+* LNA, COILS AND LOAD
+Xdut inp inn outp outn srcp srcn vlna vcas vddl 0 lna
+Xlsp srcp 0 0 coil l=0.3n
+Xlsn srcn 0 0 coil l=0.3n
+Xllp outp vddl 0 coil l=8.5n
+Xlln outn vddl 0 coil l=8.5n
+Xmix outp outn vddl 0 mixer_load
+
+* Tank probe, zero except in the peak search
+Iinj outn outp dc 0 ac 0
+
+.control
+* OPERATING POINT
+op
+let i_lna_ma = 1e3*i(vsup)
+let vds3 = @n.xdut.xm3a.nsg13_lv_nmos[vds]
+let vdsat3 = @n.xdut.xm3a.nsg13_lv_nmos[vdss]
+let vsat_m3_v = vds3 - vdsat3
+echo "i_lna_ma = $&i_lna_ma"
+echo "vsat_m3_v = $&vsat_m3_v"
+echo "vlna_v = $&v(vlna)"
+echo "vcas_v = $&v(vcas)"
+
+* GAIN OVER THE BAND
+ac lin 18 2.4g 2.4835g
+let gain = db(v(outp)-v(outn))
+let gain_min_db = vecmin(gain)
+echo "gain_min_db = $&gain_min_db"
+
+* CENTRE AND INPUT IMPEDANCE
+ac lin 1 2.44g 2.44g
+let gain_center_db = db(v(outp)-v(outn))
+let zin = (v(inp)-v(inn))/(-i(vs))
+let zin_re_ohm = real(zin)
+let zin_im_ohm = imag(zin)
+echo "gain_center_db = $&gain_center_db"
+echo "zin_re_ohm = $&zin_re_ohm"
+echo "zin_im_ohm = $&zin_im_ohm"
+
+* OUTPUT TANK PEAK
+alter vs acmag = 0
+alter iinj acmag = 1
+ac lin 401 1.5g 3.5g
+let zout = mag(v(outp)-v(outn))
+meas ac peak_hz max_at zout
+let peak_ghz = peak_hz/1e9
+echo "peak_ghz = $&peak_ghz"
+alter vs acmag = 1
+alter iinj acmag = 0
+
+* NOISE
+noise v(outp,outn) vs lin 18 2.4g 2.4835g
+setplot previous
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*25))
+let nf_max_db = vecmax(nf)
+echo "nf_max_db = $&nf_max_db"
+.endc
+.end

@@ -1,0 +1,21 @@
+snapbalun wakeup: settling after power-down is released, no tone
+.include spice/core.spice
+.include spice/snapbalun.spice
+.include tb/mixer_load.spice
+
+Vemf emf 0 dc 0
+Rsource emf rfin 50
+Xdut rfin outp outn iref pd vdd 0 snapbalun
+Xmixer outp outn vdd 0 mixer_load
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+Vpd pdrive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+Rpd pdrive pd 100
+
+.control
+save vdd#branch xdut.xcore.vaux xdut.xcore.vlna xdut.xcore.vcas xdut.xcore.xlna.gp xdut.xcore.xlna.gn xdut.xcore.xaux.g1 xdut.xcore.xaux.g2 xdut.s1 xdut.s2
+tran 1n 2.5u 0 2n
+let supply = -vdd#branch
+wrdata wakeup.dat supply xdut.xcore.vaux xdut.xcore.vlna xdut.xcore.vcas xdut.xcore.xlna.gp xdut.xcore.xlna.gn xdut.xcore.xaux.g1 xdut.xcore.xaux.g2 xdut.s1 xdut.s2
+.endc
+.end
