@@ -1,58 +1,66 @@
-* Bias generator for the aux pair and the LNA
+* Bias generator
 .subckt bias iref pd vaux vlna vcas off vdd gnd
 
 * POWER-DOWN LOGIC
 XMinvn1 pdb pd gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMinvp1 pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMinvn2 off pdb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1    ; drives the aux cell too
+XMinvn2 off pdb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1        ; also drives the aux cell
 XMinvp2 off pdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * REFERENCE
-* A low-voltage cascode keeps Msink at the drain voltage of Mref, because pgate moves
-* with vdd and CLM alone costs several percent of every mirrored current.
-XRref iref bref gnd rppd w=1u l=17u                          ; 4.4 kohm, drops 0.22 V at 50 uA
+* Msink sits under a low-voltage cascode so that its drain follows Mref's. Without it,
+* pgate moves with vdd and channel-length modulation shifts every mirrored current by 3 to 4%.
+XRref iref bref gnd rppd w=1u l=17u                            ; 4.4 kohm, 0.22 V at 50 uA
 XMrefc bref iref xref gnd sg13_lv_nmos w=10u l=0.5u ng=2
-XMref xref bref gnd gnd sg13_lv_nmos w=10u l=1u ng=2         ; 25 uA a finger
+XMref xref bref gnd gnd sg13_lv_nmos w=10u l=1u ng=2           ; 25 uA a finger
 XMsinkc pgate iref xsink gnd sg13_lv_nmos w=5u l=0.5u ng=1
-XMsink xsink bref gnd gnd sg13_lv_nmos w=5u l=1u ng=1        ; 25 uA into the PMOS diode
-XMsteer iref off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1      ; takes the bench current while off
+XMsink xsink bref gnd gnd sg13_lv_nmos w=5u l=1u ng=1          ; 25 uA, one finger
+XMsteer iref off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1        ; sinks the reference while off
 
-* PMOS MIRROR, 12.5 uA A FINGER
-XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-XMpoff pgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; mirror off while powered down
-XMpaux drep pgate vdd vdd sg13_lv_pmos w=30u l=1u ng=6    ; 75 uA, one M2 finger
-XMplna vlna pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8    ; 100 uA, one M3 finger
-XMpcas vcas pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2    ; 25 uA
-XMptail tail pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2   ; 25 uA
+* PMOS MIRROR
+XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2      ; 12.5 uA a finger
+XMpoff pgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMpaux drep pgate vdd vdd sg13_lv_pmos w=30u l=1u ng=6         ; 75 uA, one M2 finger
+XMplna vlna pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=16        ; 200 uA, eight M3 fingers
+XMpcas vcas pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2         ; 25 uA
+XMptail tail pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2        ; 25 uA
 
-* AUX REPLICA, ONE FINGER OF M1 AND M2
-XM1rep vdd pdb srep gnd sg13_lv_nmos w=5u l=0.13u ng=1      ; gate at vdd while on
+* AUX REPLICA
+* M1rep over M2stack is one finger of the aux pair, so srep is the s2 level at 75 uA a finger.
+XM1rep vdd pdb srep gnd sg13_lv_nmos w=10u l=0.13u ng=2        ; gate at vdd while on, M1's density
 XM2stack srep vaux gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1
-XM2rep drep vaux gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1     ; held at the s2 level by the loop
+XM2rep drep vaux gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1        ; 1:20 to M2
 
 * LOOP AMPLIFIER
-* The loop drives drep to srep, so M2rep carries its 75 uA at the drain voltage that M2 sees.
+* The loop sets vaux so that M2rep carries its 75 uA with drep equal to srep, which keeps
+* DIBL out of the M2 mirror at every supply.
 XMina ma drep tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMinb vaux srep tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMla ma ma gnd gnd sg13_lv_nmos w=2u l=1u ng=1
 XMlb vaux ma gnd gnd sg13_lv_nmos w=2u l=1u ng=1
-XCaux vaux zaux cap_cmim w=60u l=60u                        ; 5.4 pF, dominant pole
-XRaux zaux gnd gnd rppd w=2u l=3.85u                        ; 500 ohm, zero for phase margin
+XCaux vaux zaux cap_cmim w=60u l=60u                           ; 5.4 pF, dominant pole
+XRaux zaux gnd gnd rppd w=2u l=3.85u                           ; 500 ohm, zero for phase margin
 
 * START-UP
-* Both amplifier inputs sit near vdd when the mirror comes up with vaux low, so the pair is off.
+* When the mirror comes up with vaux low, drep and srep both rise near vdd and the pair is off.
 * This follower lifts vaux until M2rep pulls drep down, and is off in normal operation.
 XMstart vdd drep vaux gnd sg13_lv_nmos w=0.5u l=2u ng=1
 
-* LNA REPLICA, ONE FINGER OF M5 OVER ONE OF M3
-XM5rep vlna vcas mrep gnd sg13_lv_nmos w=10u l=0.13u ng=2
-XM3rep mrep vlna gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1
-XClna vlna gnd cap_cmim w=30u l=30u
+* LNA REPLICA
+* The vlna leg carries 200 uA because it must charge both LNA gates (about 16 pF each)
+* after pd falls, and at 50 uA that slewing alone took 0.4 us.
+* M5rep is at half density. Its lower Vgs offsets the DIBL that M5 sees at its
+* higher drain voltage, so M3rep sits at the drain voltage of M3.
+XM5rep vlna vcas mrep gnd sg13_lv_nmos w=20u l=0.13u ng=4
+XM3rep mrep vlna gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8       ; 1:12 to M3, 2.4 mA a side
+XClna vlna gnd cap_cmim w=30u l=30u                            ; 1.35 pF
 
 * CASCODE BIAS
+* At the ss corners vcas comes within 0.1 V of vdd and Mpcas leaves saturation, which only
+* lowers vcas a little.
 XM5cas vcas vcas xcas gnd sg13_lv_nmos w=5u l=0.13u ng=1
-XRcas xcas gnd gnd rppd w=1u l=80u                          ; sets M3 drain about 0.33 V
-XCcas vcas gnd cap_cmim w=30u l=30u
+XRcas xcas gnd gnd rppd w=1u l=80u                             ; 20.7 kohm, M3 about 0.15 V above Vdsat
+XCcas vcas gnd cap_cmim w=30u l=30u                            ; 1.35 pF
 
 * CLAMPS WHILE POWERED DOWN
 XMoffaux vaux off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,5 +1,7 @@
 * Front end: drawn core with the transformer and coils reattached
-.param l_degeneration=0.3n l_load=8.5n
+* the degeneration coil also damps the secondary loop, which resonates with the LNA
+* gate capacitance near 1.9 GHz and gave K below 1 with 0.3 nH
+.param l_degeneration=1.5n l_load=8.5n
 
 .subckt snapbalun rfin outp outn iref pd vdd gnd
 Xcore rfin pri s1 s2 outp outn srcp srcn iref pd vdd gnd core

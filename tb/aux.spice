@@ -121,10 +121,10 @@ let share_rb_pct = 100*"onoise_n.xdut.xrb.nr1"^2/total
 let share_rp_pct = 100*"onoise_r.xt.rp"^2/total
 let share_rs_pct = 100*"onoise_r.xt.rs"^2/total
 let share_caps_pct = 100*("onoise_r.xdut.xcser.r1"^2+"onoise_r.xdut.xcin1.r1"^2+"onoise_r.xdut.xcin2.r1"^2+"onoise_r.xcc1.r1"^2+"onoise_r.xcc2.r1"^2)/total
-let share_m1_gate_pct = 100*"onoise_n.xdut.xm1.nsg13_lv_nmos_rgate"^2/total
-let share_m2_gate_pct = 100*"onoise_n.xdut.xm2.nsg13_lv_nmos_rgate"^2/total
-let share_m1_pct = 100*"onoise_n.xdut.xm1.nsg13_lv_nmos"^2/total
-let share_m2_pct = 100*"onoise_n.xdut.xm2.nsg13_lv_nmos"^2/total
+let share_m1_gate_pct = 100*10*"onoise_n.xdut.xm1a.nsg13_lv_nmos_rgate"^2/total
+let share_m2_gate_pct = 100*5*"onoise_n.xdut.xm2a.nsg13_lv_nmos_rgate"^2/total
+let share_m1_pct = 100*10*"onoise_n.xdut.xm1a.nsg13_lv_nmos"^2/total
+let share_m2_pct = 100*5*"onoise_n.xdut.xm2a.nsg13_lv_nmos"^2/total
 let share_mirror_pct = 100*"onoise_n.xmb.nsg13_lv_nmos"^2/total
 let share_switch_pct = 100*("onoise_n.xdut.xmn.nsg13_lv_nmos"^2+"onoise_n.xdut.xmp.nsg13_lv_pmos"^2)/total
 foreach name share_source_pct share_rg_pct share_rb_pct share_rp_pct share_rs_pct share_caps_pct share_m1_gate_pct share_m2_gate_pct share_m1_pct share_m2_pct share_mirror_pct share_switch_pct

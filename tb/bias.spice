@@ -9,18 +9,18 @@ Vm5 vdd vdd_lna 0
 * BENCH REFERENCE AND POWER-DOWN
 Iref 0 iref dc 50u
 Vpd pd_drive 0 pulse({vdd} 0 1u 100p 100p 10u 20u)
-Rpd pd_drive pd 50
+Rpd pd_drive pd 50                                ; 100 ps edge through 50 ohm
 
 Xdut iref pd vaux vlna vcas off vdd_cell 0 bias
 
 * AUX PAIR LOAD, M1 REPLICA OVER M2
-XRaux vaux gaux 0 rppd w=1u l=38u
+XRaux vaux gaux 0 rppd w=1u l=38u                 ; 10 kohm
 XM1 vdd_aux vdd_aux s2 0 sg13_lv_nmos w=100u l=0.13u ng=20
-XM2 s2 gaux 0 0 sg13_lv_nmos w=100u l=0.13u ng=20
+XM2 s2 gaux 0 0 sg13_lv_nmos w=50u l=0.13u ng=10
 
 * LNA LOAD, M5 OVER M3
-XRlna vlna glna 0 rppd w=1u l=19u
-XM3 d3 glna 0 0 sg13_lv_nmos w=120u l=0.13u ng=24
+XRlna vlna glna 0 rppd w=1u l=11.8u               ; 3.1 kohm, as in the LNA
+XM3 d3 glna 0 0 sg13_lv_nmos w=480u l=0.13u ng=96
 XM5 vdd_lna vcas d3 0 sg13_lv_nmos w=120u l=0.13u ng=24
 
 .control

@@ -1,12 +1,12 @@
 aux pair headroom
-.param iref=147u
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Voff off 0 0
-Iref vref vaux {iref}
-XMB vaux vaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2  ; 1:10 to M2
+Vbias vdd vdd_bias 0
+Iref vdd_bias iref 50u
+Vpd pdrive 0 0
+Rpd pdrive pd 100
+Xbias iref pd vaux vlna vcas off vdd_bias 0 bias
 
 * BALUN, NO SIGNAL
 Rsrc rfin 0 50
@@ -21,11 +21,11 @@ Rdc2 x2 0 1g
 op
 let v_s1 = v(s1)
 let v_s2 = v(s2)
-let i_aux_ma = -i(vdd)*1000
-let m2_margin_v = @n.xdut.xm2.nsg13_lv_nmos[vds]-@n.xdut.xm2.nsg13_lv_nmos[vdss]
-let m1_margin_v = @n.xdut.xm1.nsg13_lv_nmos[vds]-@n.xdut.xm1.nsg13_lv_nmos[vdss]
-let m1_gm_ms = @n.xdut.xm1.nsg13_lv_nmos[gm]*1000
-let m2_gm_ms = @n.xdut.xm2.nsg13_lv_nmos[gm]*1000
+let i_aux_ma = (-i(vdd) - i(vbias))*1000
+let m2_margin_v = @n.xdut.xm2a.nsg13_lv_nmos[vds]-@n.xdut.xm2a.nsg13_lv_nmos[vdss]
+let m1_margin_v = @n.xdut.xm1a.nsg13_lv_nmos[vds]-@n.xdut.xm1a.nsg13_lv_nmos[vdss]
+let m1_gm_ms = @n.xdut.xm1a.nsg13_lv_nmos[gm]*1000*10
+let m2_gm_ms = @n.xdut.xm2a.nsg13_lv_nmos[gm]*1000*5
 foreach name v_s1 v_s2 i_aux_ma m2_margin_v m1_margin_v m1_gm_ms m2_gm_ms
  let value = $name
  echo "$name = $&value"
@@ -35,7 +35,7 @@ end
 * A failed operating point falls back to a transient one, so the current is read
 * again at the end of a short transient.
 tran 1n 200n
-let i_tran_ma = -i(vdd)[length(i(vdd))-1]*1000
+let i_tran_ma = (-i(vdd)[length(i(vdd))-1] - i(vbias)[length(i(vbias))-1])*1000
 echo "i_tran_ma = $&i_tran_ma"
 .endc
 .end

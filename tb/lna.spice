@@ -23,8 +23,8 @@ XMbc vcas vcas 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1  ; Vgs(M5) + 0.3 V
 
 * LNA, COILS AND LOAD
 Xdut inp inn outp outn srcp srcn vlna vcas vddl 0 lna
-Xlsp srcp 0 0 coil l=0.3n
-Xlsn srcn 0 0 coil l=0.3n
+Xlsp srcp 0 0 coil l=1.5n
+Xlsn srcn 0 0 coil l=1.5n
 Xllp outp vddl 0 coil l=8.5n
 Xlln outn vddl 0 coil l=8.5n
 Xmix outp outn vddl 0 mixer_load

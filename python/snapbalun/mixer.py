@@ -1,10 +1,5 @@
-"""Input impedance of a 4-phase, 25% duty-cycle voltage-mode passive mixer.
-
-The model is that of Andrews and Molnar, "Implications of passive mixer
-transparency for impedance matching and noise figure in passive mixer-first
-receivers", IEEE Trans. Circuits and Systems I, 2010.
-"""
-
+# Input impedance of a 4-phase, 25% duty-cycle voltage-mode passive mixer, after
+# Andrews and Molnar, IEEE Trans. Circuits and Systems I, 2010
 import numpy as np
 
 # 4-phase baseband scaling, N sin^2(pi/N) / pi^2 for N = 4
