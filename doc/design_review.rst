@@ -28,8 +28,9 @@ names the bench or run that now covers it.
      - The specified transformer (3.5 nH, k 0.83, Q 8) loses only about 1.8 dB,
        so the plan's hybrid improved the noise figure by 0.3 dB, short of 1.0 dB.
      - serious
-     - The bare reference uses the lumped model. The aux pair gets 1.5 mA and
-       must give at least 2.5 dB over the bare transformer at NF_HB of 1.5 dB or less.
+     - The bare reference uses the lumped model. The plan gave the aux pair 1.5 mA
+       for at least 2.5 dB over the bare transformer. That current cancelled the input
+       conductance, so the pair now runs at 0.75 mA and the drop is 0.30 dB (open).
      - ``bare`` bench (``nf_vs_bare``); ``aux`` block bench (``nf_hb_db``, ``boost_db``)
    * - R3
      - From tt to ss_hot the least gain over the band falls about 5.5 dB, and the
@@ -56,8 +57,9 @@ names the bench or run that now covers it.
      - The LNA gate node settles with Rbias (Cc + Cgs + Cex), and 7 tau at
        ss_cold with wcs resistors took 1.03 to 1.4 us.
      - serious
-     - Cc and Cgs + Cex about 5 pF each, 5 kohm rppd bias resistors. pd also
-       pulls M1's gate low so s1 does not float up in power-down.
+     - The plan set Cc and Cgs + Cex about 5 pF each with 5 kohm. The LNA now uses
+       Cc 14 pF, Cex 1.5 pF and 3.1 kohm (about 50 ns at tt), and a 200 uA vlna leg so
+       the gates do not slew. pd also pulls M1's gate low.
      - ``wakeup`` row at every corner
    * - R7
      - omega L / Q without the winding capacitance gives Q 5.7 at 2.4 GHz, and the
@@ -99,16 +101,22 @@ names the bench or run that now covers it.
        is low because the LNA's tank is low at harmonics, so gain and noise
        passed falsely.
      - serious
-     - See the mixer load section of the README: the load is derived from the
-       full input impedance with a stated switch resistance.
+     - The case held: with 20 ohm switches and a 4 nH, 1 pF tank the formula gives
+       120 - j64 ohm a side. The load is now derived from the full input impedance with
+       Rsw stated as 100 ohm, which gives 494 - j108 ohm a side for our tank (README,
+       mixer load).
      - ``ac``, ``noise`` and ``sp`` benches through ``tb/mixer_load.spice``
    * - S2
      - With v(rfin) fixed, the transformer drives the secondary through its
        leakage inductance about 60 degrees behind the aux currents, which
        capacitor ratios cannot correct.
      - serious
-     - To be settled by the ``aux`` block bench.
-     - ``aux`` block bench (``phi_deg``)
+     - The case held. With ideal in-phase aux currents the transformer drove the
+       secondary with 43.9 mS at -59.4 degrees. A 4 pF series capacitor at the primary
+       brought phi to 5 degrees at tt on the LNA-input stand-in. The capacitor was later
+       retuned to 2.5 pF for match and stability, and phi is now 42 degrees at tt, so the
+       case is open again.
+     - ``aux`` block bench, row ``aux_phase`` (listed in ``signoff/pending``)
    * - S3
      - The known answer 10 log(1 + T/290) above the pad's loss is wrong away
        from 290 K. For a pad of loss L ended in a noisy matched load the answer

@@ -1,4 +1,3 @@
-* Compensating pair of the hybrid balun
 .subckt auxpair rfin pri s1 s2 vaux off vdd gnd
 
 * PRIMARY FEED

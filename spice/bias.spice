@@ -1,4 +1,3 @@
-* Bias generator
 .subckt bias iref pd vaux vlna vcas off vdd gnd
 
 * POWER-DOWN LOGIC

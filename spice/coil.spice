@@ -1,4 +1,3 @@
-* Lumped on-chip coil
 .subckt coil a b sub l=4n
 .param q=8 fq=2.4g tc=3.8e-3
 .param cend={25f*l/1n}

@@ -1,4 +1,3 @@
-* Drawn core: compensating pair, LNA transistors, bias
 .subckt core rfin pri s1 s2 outp outn srcp srcn iref pd vdd gnd
 Xaux rfin pri s1 s2 vaux off vdd gnd auxpair
 Xlna s1 s2 outp outn srcp srcn vlna vcas vdd gnd lna

@@ -1,4 +1,3 @@
-* Front end: drawn core with the transformer and coils reattached
 * the degeneration coil also damps the secondary loop, which resonates with the LNA
 * gate capacitance near 1.9 GHz and gave K below 1 with 0.3 nH
 .param l_degeneration=1.5n l_load=8.5n

@@ -1,5 +1,4 @@
-* Lumped transformer, p1 and s1 dotted
-.subckt xfmr p1 p2 s1 s2
+.subckt xfmr p1 p2 s1 s2  ; p1 and s1 dotted
 .param l=3.5n k=0.83 q=8 fq=2.4g fsr=4.5g tc=3.8e-3
 .param cw={1/(39.4784176*fsr*fsr*l)}
 .param xq={6.28318531*fq*l} bq={6.28318531*fq*cw}

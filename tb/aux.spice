@@ -1,5 +1,5 @@
 aux block bench
-.param iref=147u wser=51.6u
+.param iref=147u wser=40.82u
 .option sparse
 
 * SUPPLY AND BIAS
@@ -30,7 +30,7 @@ Rdc2 x2 0 1g noisy=0
 * SPLIT DRIVE
 * A copy of the series capacitor sets the current that pri needs to see the
 * capacitor's rfin end at the unit drive (run A) or at ground (run B). Keep wser
-* equal to the cell's capacitor, because split_error_db cannot see a mismatch.
+* equal to the cell's Xcser width, because split_error_db cannot see a mismatch.
 Vunit u 0 dc 0 ac 0
 Xcref u uq cap_cmim w={wser} l={wser}
 Vsense uq 0 dc 0
