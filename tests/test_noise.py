@@ -102,3 +102,11 @@ def test_reference_on_other_points_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         noise.main(["hybrid.dat", "--reference", "bare.dat"])
+
+
+def test_script_exits_nonzero_on_missing_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        wrdata.exit_with(lambda: noise.main(["absent.dat"]), "noise")
+    assert stop.value.code == 1
+    assert capsys.readouterr().err.startswith("noise: ")

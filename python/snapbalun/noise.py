@@ -1,6 +1,5 @@
 import argparse
 import os
-import sys
 
 import numpy as np
 
@@ -32,7 +31,7 @@ def db(factor):
 
 
 def band_nf(data, band, source_ohm):
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), data)
+    path = wrdata.run_file(data)
     frequency, columns = wrdata.read(path, ["inoise"], complex_values=False)
     mask = wrdata.in_band(frequency, *band)
     return db(noise_factor(columns["inoise"][mask], source_ohm))
@@ -68,8 +67,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (wrdata.ReadError, ValueError, KeyError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    wrdata.exit_with(main, "noise")

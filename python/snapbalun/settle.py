@@ -1,6 +1,4 @@
 import argparse
-import os
-import sys
 
 import numpy as np
 
@@ -41,7 +39,7 @@ def main(argv=None):
     parser.add_argument("--release", type=float, required=True, help="pd's falling edge, s")
     args = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    path = wrdata.run_file(args.data)
     time, columns = wrdata.read(path, args.names, complex_values=False)
     worst = 0.0
     for name in args.names:
@@ -53,8 +51,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (wrdata.ReadError, ValueError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    wrdata.exit_with(main, "settle")

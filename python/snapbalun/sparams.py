@@ -1,6 +1,4 @@
 import argparse
-import os
-import sys
 
 import numpy as np
 import skrf
@@ -48,7 +46,7 @@ def main(argv=None):
     parser.add_argument("data", help="wrdata file of S_1_1 ... S_3_3, row by row")
     args = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    path = wrdata.run_file(args.data)
     frequency, columns = wrdata.read(path, PORT_NAMES, complex_values=True)
     s = np.stack([columns[name] for name in PORT_NAMES], axis=1).reshape(-1, 3, 3)
     for name, value in figures(frequency, s).items():
@@ -59,8 +57,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (wrdata.ReadError, ValueError) as error:
-        print(f"sparams: {error}", file=sys.stderr)
-        sys.exit(1)
+    wrdata.exit_with(main, "sparams")

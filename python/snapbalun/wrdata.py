@@ -1,3 +1,6 @@
+import os
+import sys
+
 import numpy as np
 
 
@@ -39,3 +42,17 @@ def in_band(scale, low, high):
     if np.count_nonzero(mask) < 2:
         raise ReadError(f"fewer than two points from {low:g} to {high:g}")
     return mask
+
+
+def run_file(name):
+    """A file of the simulation run, which signoff names in SIGNOFF_DIR."""
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def exit_with(main, label):
+    """Run a post script's main; a missing or garbled input exits non-zero."""
+    try:
+        sys.exit(main())
+    except (ReadError, ValueError, KeyError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)
