@@ -45,7 +45,7 @@ Wake-up slewed by the LNA gates
 
 With a 50 uA vlna leg, the wakeup row read 1009 ns at ss_cold against 1000 ns. The leg must charge
 both LNA gates (about 16 pF each) after pd falls, and the slewing alone took about 0.4 us. The leg
-now carries 200 uA into an 8-finger replica, and wakeup reads 833 ns at ss_cold.
+now carries 200 uA into an 8-finger replica, and wakeup reads 831 ns at ss_cold.
 
 Operating point at ss_cold
 --------------------------
@@ -54,6 +54,13 @@ The operating point at ss_cold failed ("timestep too small", trouble at M1's gat
 sp and bare benches once pd was driven through its 100 ohm source. A 1 Tohm shunt at every node
 (rshunt=1e12 in the configuration's options) lets it converge. Dev runs of the ac and noise
 benches at tt and ff_cold, with and without it, printed the same figures to every digit.
+
+Secondary left floating in power-down
+-------------------------------------
+
+With pd high, M1 and M2 are both off and the secondary (s1, s2) was held only by their leakage, at
+about 0.07 V at tt, and the operating point of the tran and wakeup benches needed gmin stepping. An
+NMOS switch (1 um) from s2 to gnd, gated by off, now holds the secondary at gnd in power-down.
 
 Transient gain damped by the integration method
 -----------------------------------------------

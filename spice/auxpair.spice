@@ -31,4 +31,5 @@ XM2d s2 g2 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XM2e s2 g2 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 Xcin2 rfin g2 cap_cmim w=36.5u l=36.5u  ; 2 pF
 XRb g2 vaux gnd rhigh w=1u l=8u  ; about 10 kohm
+XMNs s2 off gnd gnd sg13_lv_nmos w=1u l=0.13u  ; holds the secondary at gnd when off
 .ends auxpair

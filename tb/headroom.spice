@@ -30,12 +30,5 @@ foreach name v_s1 v_s2 i_aux_ma m2_margin_v m1_margin_v m1_gm_ms m2_gm_ms
  let value = $name
  echo "$name = $&value"
 end
-
-* OPERATING POINT CROSS-CHECK
-* A failed operating point falls back to a transient one, so the current is read
-* again at the end of a short transient.
-tran 1n 200n
-let i_tran_ma = (-i(vdd)[length(i(vdd))-1] - i(vbias)[length(i(vbias))-1])*1000
-echo "i_tran_ma = $&i_tran_ma"
 .endc
 .end

@@ -52,11 +52,11 @@ for the band figures, over 2.400 to 2.4835 GHz.
 | Amplitude imbalance (dB) | at most 1.0 | 1.14 | 1.30 (ss_cold) | not met |
 | Imbalance under mismatch, 20 samples (dB) | at most 1.0 | 1.33 | | not met |
 | S11 (dB) | at most -7 | -5.7 | -4.8 (ff_cold) | not met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 7.07 | 6.34 (ss_cold) | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 7.08 | 6.34 (ss_cold) | met |
 | abs(delta), 0.1 to 10 GHz | below 1 | 0.67 | 0.74 (ss_cold) | met |
 | Power (mW) | at most 10, tt | 6.72 | | met |
 | Transient gain at 2.44 GHz (dB) | at least 11 | 18.2 | 16.0 (ss_hot) | met |
-| Wake-up after pd falls (ns) | at most 1000 | 484 | 833 (ss_cold) | met |
+| Wake-up after pd falls (ns) | at most 1000 | 476 | 831 (ss_cold) | met |
 | NF at tt, stretch (dB) | at most 4.5 | 4.09 | | met |
 | Phase error, stretch (deg) | at most 5 | 9.3 | 11.1 (ff_cold) | not met |
 | Model against transistors (dB) | at most 0.5 | | | not built |
@@ -82,8 +82,8 @@ and reason in `signoff/pending`, which CI prints. The causes and what was tried 
 - The vaux line comes from a replica of one M1 finger over one M2 finger and a small loop that
   holds the reference leg at the s2 voltage, so M2's current does not follow DIBL with the supply.
   The aux current stays within 0.7% of 0.75 mA over the corners (bias bench, schematic).
-- Headroom of the stack slow and cold at 1.08 V: s1 sits at 0.41 V and M2 keeps 0.30 V over its
-  saturation voltage at ss_cold (headroom bench, schematic).
+- Headroom of the stack slow and cold at 1.08 V: s1 sits at 0.45 V and M2 keeps 0.30 V over its
+  saturation voltage at ss_cold (headroom bench with the bias cell, schematic).
 
 ## Mixer load
 
