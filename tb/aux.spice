@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Voff off 0 0
 Iref vref vaux {iref}
-XMB vaux vaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2  ; 1:10 to M2
+XMB vaux vaux 0 0 sg13_lv_nmos w=10u l=0.13u ng=2  ; 1:5 to M2
 
 * SOURCE
 Vemf e 0 dc 0 ac 1
@@ -105,10 +105,7 @@ alter rsrc = 50
 alter vunit acmag = 0
 noise v(s1,s2) vemf lin 9 2.4g 2.4835g
 setplot previous
-let fb = 1+inoise_spectrum^2/(4*1.380649e-23*290*50)
-let nfb = 10*log10(fb)
-let nf_hb_db = vecmax(nfb)
-echo "nf_hb_db = $&nf_hb_db"
+wrdata aux_noise.dat inoise_spectrum
 
 * NOISE SHARES AT 2.44 GHZ
 * Shares are of the whole output noise, the source's own 290 K noise included

@@ -74,8 +74,6 @@ alter iinj acmag = 0
 * NOISE
 noise v(outp,outn) vs lin 18 2.4g 2.4835g
 setplot previous
-let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*25))
-let nf_max_db = vecmax(nf)
-echo "nf_max_db = $&nf_max_db"
+wrdata lna_noise.dat inoise_spectrum
 .endc
 .end
