@@ -25,10 +25,10 @@ XMpcas vcas pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2         ; 25 uA
 XMptail tail pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2        ; 25 uA
 
 * AUX REPLICA
-* M1rep over M2stack is one finger of the aux pair, so srep is the s2 level at 75 uA a finger.
+* M1rep (two fingers, M1's density) over one M2 finger at 75 uA, so srep is the s2 level.
 XM1rep vdd pdb srep gnd sg13_lv_nmos w=10u l=0.13u ng=2        ; gate at vdd while on, M1's density
 XM2stack srep vaux gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1
-XM2rep drep vaux gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1        ; 1:20 to M2
+XM2rep drep vaux gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1        ; 1:10 to M2
 
 * LOOP AMPLIFIER
 * The loop sets vaux so that M2rep carries its 75 uA with drep equal to srep, which keeps

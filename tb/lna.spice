@@ -1,4 +1,5 @@
 LNA alone behind a balun secondary stand-in, into the mixer load
+.include spice/snapbalun.spice
 .include tb/mixer_load.spice
 
 * SUPPLY
@@ -23,10 +24,10 @@ XMbc vcas vcas 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1  ; Vgs(M5) + 0.3 V
 
 * LNA, COILS AND LOAD
 Xdut inp inn outp outn srcp srcn vlna vcas vddl 0 lna
-Xlsp srcp 0 0 coil l=1.5n
-Xlsn srcn 0 0 coil l=1.5n
-Xllp outp vddl 0 coil l=8.5n
-Xlln outn vddl 0 coil l=8.5n
+Xlsp srcp 0 0 coil l={l_degeneration}
+Xlsn srcn 0 0 coil l={l_degeneration}
+Xllp outp vddl 0 coil l={l_load}
+Xlln outn vddl 0 coil l={l_load}
 Xmix outp outn vddl 0 mixer_load
 
 * Tank probe, zero except in the peak search
