@@ -1,7 +1,7 @@
-.subckt core rfin pri s1 s2 outp outn srcp srcn iref pd vdd gnd
-Xaux rfin pri s1 s2 vaux off vdd gnd auxpair
+.subckt core rfin s1 s2 outp outn srcp srcn iref pd vdd gnd
+Xaux rfin s1 s2 vaux off vdd gnd auxpair
 Xlna s1 s2 outp outn srcp srcn vlna vcas vdd gnd lna
-Xbias iref pd vaux vlna vcas off vdd gnd bias
+Xbias iref pd vaux vaux vlna vcas off vdd gnd bias
 
 * ESTIMATED WIRE LOADS
 Xwire_vaux vaux gnd cparasitic c=15f

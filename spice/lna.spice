@@ -1,19 +1,19 @@
 .subckt lna inp inn outp outn srcp srcn vlna vcas vdd gnd
 
 * INPUT COUPLING
-XCcp inp gp cap_cmim w=96.56u l=96.56u  ; 14 pF, lets Cex stay small
-XCcn inn gn cap_cmim w=96.56u l=96.56u  ; 14 pF
+XCcp inp gp cap_cmim w=129.1u l=129.1u  ; 25 pF, its reactance tunes the secondary loop
+XCcn inn gn cap_cmim w=129.1u l=129.1u  ; 25 pF
 
 * GATE BIAS
-* The gate resistors are 3.1 kohm because each gate carries 16 pF (Cc + Cex + Cgg),
-* and the wake-up time constant must stay near 50 ns.
+* Each gate carries about 28 pF (Cc + Cex + Cgg), so 3.1 kohm gives a time constant
+* near 90 ns, well inside the wake-up time.
 XRbp vlna gp gnd rppd w=1u l=11.8u  ; 3.1 kohm
 XRbn vlna gn gnd rppd w=1u l=11.8u  ; 3.1 kohm
 
 * INPUT PAIR
 * The RF model adds about 40 ohm of gate resistance per instance whatever its fingers,
-* so each device is split into 12 cells of 40 um to bring it near 3.5 ohm.
-XM3a dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1  ; 480 um in all, 2.9 mA
+* so each device is split into 15 cells of 40 um to bring it near 3 ohm.
+XM3a dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1  ; 600 um in all, 3.0 mA at M3rep's density
 XM3b dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM3c dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM3d dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
@@ -25,6 +25,9 @@ XM3i dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM3j dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM3k dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM3l dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+XM3m dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+XM3n dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+XM3o dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 
 XM4a dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM4b dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
@@ -38,12 +41,15 @@ XM4i dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM4j dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM4k dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM4l dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+XM4m dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+XM4n dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+XM4o dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 
-XCexp gp srcp cap_cmim w=31.57u l=31.57u  ; 1.5 pF, 2.06 pF with Cgg
-XCexn gn srcn cap_cmim w=31.57u l=31.57u  ; 1.5 pF
+XCexp gp srcp cap_cmim w=30.55u l=30.55u  ; 1.4 pF, sets the input's real part with Ls
+XCexn gn srcn cap_cmim w=30.55u l=30.55u  ; 1.4 pF
 
 * CASCODES
-XM5a outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1  ; 120 um, 2.9 mA
+XM5a outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1  ; 120 um, 3.0 mA
 XM5b outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM6a outn vcas dn gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM6b outn vcas dn gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1

@@ -1,10 +1,8 @@
-* the degeneration coil also damps the secondary loop, which resonates with the LNA
-* gate capacitance near 1.9 GHz and gave K below 1 with 0.3 nH
-.param l_degeneration=1.5n l_load=8.5n
+.param l_degeneration=0.8n l_load=8.5n
 
 .subckt snapbalun rfin outp outn iref pd vdd gnd
-Xcore rfin pri s1 s2 outp outn srcp srcn iref pd vdd gnd core
-Xbalun pri gnd s1 s2 xfmr
+Xcore rfin s1 s2 outp outn srcp srcn iref pd vdd gnd core
+Xbalun rfin gnd s1 s2 xfmr
 
 * COILS
 Xls_p srcp gnd gnd coil l={l_degeneration}
@@ -15,7 +13,6 @@ Xload_n outn vdd gnd coil l={l_load}
 * ESTIMATED WIRE LOADS
 * feeds from the core's edge to the transformer and coils, about 150 um each
 Xwire_rfin rfin gnd cparasitic c=40f
-Xwire_pri pri gnd cparasitic c=40f
 Xwire_s1 s1 gnd cparasitic c=40f
 Xwire_s2 s2 gnd cparasitic c=40f
 Xwire_srcp srcp gnd cparasitic c=30f

@@ -6,16 +6,12 @@ Vbias vdd vdd_bias 0
 Iref vdd_bias iref 50u
 Vpd pdrive 0 0
 Rpd pdrive pd 100
-Xbias iref pd vaux vlna vcas off vdd_bias 0 bias
+Xbias iref pd vaux vaux vlna vcas off vdd_bias 0 bias
 
 * BALUN, NO SIGNAL
 Rsrc rfin 0 50
-Xdut rfin pri s1 s2 vaux off vdd 0 auxpair
-Xt pri 0 s1 s2 xfmr
-Xcc1 s1 x1 cap_cmim w=57.7u l=57.7u
-Xcc2 s2 x2 cap_cmim w=57.7u l=57.7u
-Rdc1 x1 0 1g
-Rdc2 x2 0 1g
+Xdut rfin s1 s2 vaux off vdd 0 auxpair
+Xt rfin 0 s1 s2 xfmr
 
 .control
 op
@@ -24,8 +20,8 @@ let v_s2 = v(s2)
 let i_aux_ma = (-i(vdd) - i(vbias))*1000
 let m2_margin_v = @n.xdut.xm2a.nsg13_lv_nmos[vds]-@n.xdut.xm2a.nsg13_lv_nmos[vdss]
 let m1_margin_v = @n.xdut.xm1a.nsg13_lv_nmos[vds]-@n.xdut.xm1a.nsg13_lv_nmos[vdss]
-let m1_gm_ms = @n.xdut.xm1a.nsg13_lv_nmos[gm]*1000*10
-let m2_gm_ms = @n.xdut.xm2a.nsg13_lv_nmos[gm]*1000*5
+let m1_gm_ms = @n.xdut.xm1a.nsg13_lv_nmos[gm]*1000*6
+let m2_gm_ms = @n.xdut.xm2a.nsg13_lv_nmos[gm]*1000*4
 foreach name v_s1 v_s2 i_aux_ma m2_margin_v m1_margin_v m1_gm_ms m2_gm_ms
  let value = $name
  echo "$name = $&value"

@@ -7,18 +7,19 @@ Vdd vdd 0 {vdd}
 Vsup vdd vddl dc 0
 
 * SOURCE
-* Floating EMF with its ends held at +-1/2 of it, 12.5 ohm + 1.18 nH per side.
-* The source resistors are noiseless, so F is taken from inoise against 25 ohm at 290 K.
+* Floating EMF with its ends held at +-1/2 of it, 25.6 ohm + 1.29 nH per side, the balun's
+* output impedance at 2.44 GHz and tt (51.2 + j39.7 ohm across s1 and s2).
+* The source resistors are noiseless, so F is taken from inoise against 51.2 ohm at 290 K.
 Vs sp sn dc 0 ac 1
 Ecm sn 0 sp 0 -1
-Rsp sp s1 12.5 noisy=0
-Lsp s1 inp 1.18n
-Rsn sn s2 12.5 noisy=0
-Lsn s2 inn 1.18n
+Rsp sp s1 25.6 noisy=0
+Lsp s1 inp 1.29n
+Rsn sn s2 25.6 noisy=0
+Lsn s2 inn 1.29n
 
 * BIAS
-Ilna vdd vlna dc 39u
-XMbl vlna vlna 0 0 sg13_lv_nmos w=5u l=0.13u ng=1  ; 1:96 replica of M3
+Ilna vdd vlna dc 25u
+XMbl vlna vlna 0 0 sg13_lv_nmos w=5u l=0.13u ng=1  ; 1:120 replica of M3
 Icas vdd vcas dc 100u
 XMbc vcas vcas 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1  ; Vgs(M5) + 0.3 V
 
