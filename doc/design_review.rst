@@ -30,7 +30,7 @@ names the bench or run that now covers it.
      - serious
      - The bare reference uses the lumped model. The plan gave the aux pair 1.5 mA
        for at least 2.5 dB over the bare transformer. That current cancelled the input
-       conductance, so the pair now runs at 0.75 mA and the drop is 0.30 dB (open).
+       conductance, so the pair now runs at 0.4 mA and the drop is 0.24 dB (open).
      - ``bare`` bench (``nf_vs_bare``); ``aux`` block bench (``nf_hb_db``, ``boost_db``)
    * - R3
      - From tt to ss_hot the least gain over the band falls about 5.5 dB, and the
@@ -114,8 +114,8 @@ names the bench or run that now covers it.
      - The case held. With ideal in-phase aux currents the transformer drove the
        secondary with 43.9 mS at -59.4 degrees. A 4 pF series capacitor at the primary
        brought phi to 5 degrees at tt on the LNA-input stand-in. The capacitor was later
-       retuned to 2.5 pF for match and stability, and phi is now 42 degrees at tt, so the
-       case is open again.
+       retuned to 2.5 pF for match and stability. With the primary now fed straight,
+       phi is 64 degrees at tt, because the secondary loop sets it (``failures.rst``).
      - ``aux`` block bench, row ``aux_phase`` (listed in ``signoff/pending``)
    * - S3
      - The known answer 10 log(1 + T/290) above the pad's loss is wrong away
@@ -125,3 +125,75 @@ names the bench or run that now covers it.
      - The known-answer bench uses F = 1 + (2L - 1) T / 290. It read 10.055 dB
        at ss_hot with an error under 0.001 dB.
      - ``nfka`` bench, row ``noise_known_answer``
+
+Review of the second revision
+-----------------------------
+
+The revised plan (primary fed straight, the pair resized, the LNA's gm raised) went through the same
+kind of review. The outcome of each finding on the transistors is in the fourth column, with the run
+that gave it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The first circuit put ss_hot 1.35 dB above tt, so 0.5 dB kept for
+       extraction leaves 3.65 dB at tt on the schematic, and a fixed current in
+       weak inversion loses gm with temperature.
+     - serious
+     - Targets 3.6 dB at tt and 5.0 dB at ss_hot. The schematic reads 3.63 and
+       4.97 dB (``noise`` bench, 2026-12-24). The noise breakdown and the share of the
+       spread that temperature does not explain are in the README.
+     - ``noise`` bench at every corner on the extracted core
+   * - V2
+     - At the NF that the nf row allows, the drop against the bare transformer
+       cannot reach 1.0 dB with one shared aux current.
+     - serious
+     - Confirmed on the transistors: 0.24 dB at 0.4 mA, at most 0.37 dB at 1.0 mA
+       (table in ``failures.rst``, attempt 3). The row stays listed with its best figure.
+     - ``bare`` bench, row ``nf_vs_bare``
+   * - V3
+     - A wide weak-inversion pair puts over 1 pF on rfin, which breaks S11 or
+       turns the two paths apart.
+     - serious
+     - M1 is 150 um and M2 20 um. A dev split of the input admittance at 2.44 GHz and
+       tt gives 15.0 + j2.1 mS without the pair, the gates add 0.2 + j2.8 mS (about
+       0.18 pF), and the pair's reflected current adds -3.4 + j0.3 mS. S11 is at most
+       -7.73 dB (ff_cold). The two paths still sit 64 degrees apart at tt, for the reason
+       given in ``failures.rst``.
+     - ``sp`` and ``aux`` benches
+   * - V4
+     - A model whose parameters come from a split drive of the whole circuit
+       equals the circuit by superposition.
+     - serious
+     - The model's parameters will come from block runs referred to the EMF. The model
+       is not built yet and is listed in ``signoff/pending``.
+     - model bench (not built)
+   * - V5
+     - Raising the LNA's gm by 25 to 50% at fixed density costs 8.5 to 9.9 mW with
+       a 1 mA pair.
+     - minor
+     - The LNA's inputs grew from 480 to 600 um at the same density and the pair
+       fell to 0.4 mA. Power is 7.81 mW at tt (``tran`` bench, 2026-12-24).
+     - ``power`` row
+   * - V6
+     - In power-down, Rg tied to vdd would draw 0.08 to 0.44 mA through M1's
+       gate switch.
+     - minor
+     - Already handled: a PMOS switch cuts Rg from vdd.
+     - ``powerdown_current`` row
+   * - V7
+     - The specification asks for the project's own script for LU.b and the
+       wide-metal spacing, which the sign-off's drc check already runs from the
+       kit's deck.
+     - minor
+     - Not written, because the project writes no check that the sign-off makes. The
+       layout is drawn to both rules by construction. The item stays in
+       ``signoff/pending``, so no release can be cut while it stands.
+     - ``drc`` check of ``signoff/core.toml``

@@ -25,6 +25,115 @@ at the full 1.5 mA the drop was 0.44 dB and S11 -1.6 dB. The passive conductance
 above about 13 mS with these knobs. Attempt 2 should change the architecture, for example by
 raising the passive input conductance ahead of the pair or by reducing what the pair reflects.
 
+Attempt 2: primary fed straight, input network resized
+------------------------------------------------------
+
+The series capacitor came out, the aux gates now take rfin through 7 pF, and the secondary's load
+was resized for the reflected conductance. Dev sweeps on parametric copies of the cells (about 400
+points at tt, then a three-corner search over Ls, Cex, Cc, the LNA's width and current, the pair's
+current and widths, the load coils and a common-mode coil) showed one trade. The total gate
+capacitance of M3/M4 (Cgs + Cex) sets both S11 and NF: at Ls 0.8 nH, Cex 1.0 pF gave NF 3.50 dB
+and S11 -5.5 dB at tt, Cex 2.0 pF gave 4.25 dB and -10.9 dB. The pair's current moves the input
+toward a capacitance, so the worst S11 is at ff_cold, where the pair's gm is highest.
+
+The chosen set is M1 150 um and M2 20 um at 0.4 mA, Cc 25 pF, Cex 1.4 pF, Ls 0.8 nH, the LNA's inputs
+at 600 um and the load coils at 8.5 nH. ``signoff sim`` on the transistors at the four corners
+(2026-12-24) read S11 -8.84 dB at tt and -7.73 dB at ff_cold, NF 3.63 dB at tt and 4.97 dB at
+ss_hot, imbalance at most 0.13 dB, K at least 7.2, and a drop against the bare reference of
+0.24 dB at tt (``bare`` bench). S11 meets the limit but misses the -8 dB target at ff_cold by
+0.27 dB. The drop stays short.
+
+The aux and transformer paths do not align
+------------------------------------------
+
+The plan expected the two paths to add in phase once the primary is fed straight. The aux bench
+reads 64 degrees between them at tt (``aux`` bench, 2026-12-24). A transformer with load Z_L on the
+secondary and aux current g v(rfin) injected across it gives Z_in = Z_bare / (1 - X), with
+X = g j w M Z_L / (Z_L + Z_22). The phase of X, and of the aux path against the transformer's, is
+set by the secondary loop alone; the feed of the primary does not enter it. X is real only when the
+secondary loop is series-resonant, and then the primary shows its whole reactance, which needs a
+series capacitor and brings back the first circuit's trade. The aux_phase row stays listed.
+
+Attempt 3: the pair's operating point
+-------------------------------------
+
+With every other part fixed, the current of the pair was varied through the width of its mirror leg
+(Mpaux), which also moves its gm/Id. Dev runs of the ``bare``, ``sp`` and ``noise`` benches on
+copies of the cells, 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aux current (mA)
+     - NF at tt (dB)
+     - Bare reference (dB)
+     - Drop (dB)
+     - S11 at ff_cold (dB)
+     - K at ff_cold
+     - NF at ss_hot (dB)
+   * - 0.1
+     - 3.83
+     - 3.87
+     - 0.04
+     -
+     -
+     -
+   * - 0.2
+     - 3.74
+     - 3.87
+     - 0.13
+     -
+     -
+     -
+   * - 0.4
+     - 3.63
+     - 3.87
+     - 0.24
+     - -7.73
+     - 6.9
+     - 4.97
+   * - 0.6
+     - 3.57
+     - 3.87
+     - 0.30
+     - -6.58
+     - 2.4
+     - 4.86
+   * - 0.8
+     - 3.53
+     - 3.87
+     - 0.34
+     - -5.63
+     - -2.4
+     - 4.79
+   * - 1.0
+     - 3.50
+     - 3.87
+     - 0.37
+     -
+     -
+     -
+
+Above 0.4 mA S11 misses its limit at ff_cold, and at 0.8 mA the front end is no longer
+unconditionally stable. The most that any current gives is 0.37 dB, short of 1.0 dB, and the idealised
+study of the topology gives about 0.3 dB at this NF. The pair stays at 0.4 mA and nf_vs_bare stays listed
+with its best figure.
+
+Common-mode coil raises the imbalance
+-------------------------------------
+
+Joining the degeneration coils at a node returned to gnd through a third coil was tried for common-mode
+rejection. In the dev sweeps a 1 nH return raised the imbalance at tt from 0.02 to 0.34 dB with M2 at
+20 um, and the search drove the coil to its least value. The sources return to gnd through their own
+coils, and balance comes from the gm ratio of M1 (gm/Id near 19) and M2 (near 10): the ``ac`` bench reads
+at most 0.13 dB over the corners and 0.28 dB over 20 mismatch samples.
+
+Larger aux current breaks stability
+-----------------------------------
+
+At 0.8 mA the pair's negative conductance took K to -2.4 at ff_cold (table above). The pair runs at
+0.4 mA, where K is at least 7 at every corner.
+
 One gate resistance per instance
 --------------------------------
 
@@ -94,6 +203,7 @@ Swapped secondary catches only at ss_hot
 ----------------------------------------
 
 The planted fault that swaps the secondary's ends was planned to cost about 11 dB. With the aux pair
-at 0.75 mA it costs 5.4 dB (12.7 dB at tt, 10.6 dB at ss_hot), so ``spec:gain`` catches it at ss_hot
-with 0.4 dB to spare. The fault's imbalance of 2.8 dB and more would be a firmer catch once the
-imbalance row is met.
+at 0.75 mA it cost 5.4 dB, so ``spec:gain`` caught it only at ss_hot with 0.4 dB to spare. Now that
+the imbalance row is met, the fault aims at it: dev runs of the ``ac`` bench on the patched copy read
+2.39 dB at tt, 2.34 dB at ss_hot and 2.47 dB at ff_cold against 1.0 dB, while the gain falls only to
+14.3 dB at ss_hot.

@@ -5,10 +5,10 @@ XCcp inp gp cap_cmim w=129.1u l=129.1u  ; 25 pF, its reactance tunes the seconda
 XCcn inn gn cap_cmim w=129.1u l=129.1u  ; 25 pF
 
 * GATE BIAS
-* Each gate carries about 28 pF (Cc + Cex + Cgg), so 3.1 kohm gives a time constant
-* near 90 ns, well inside the wake-up time.
-XRbp vlna gp gnd rppd w=1u l=11.8u  ; 3.1 kohm
-XRbn vlna gn gnd rppd w=1u l=11.8u  ; 3.1 kohm
+* Each gate carries about 28 pF (Cc + Cex + Cgg). The supply current settles only once the
+* gate is within a millivolt or so, so the time constant is kept near 45 ns.
+XRbp vlna gp gnd rppd w=1u l=5.9u  ; 1.55 kohm
+XRbn vlna gn gnd rppd w=1u l=5.9u  ; 1.55 kohm
 
 * INPUT PAIR
 * The RF model adds about 40 ohm of gate resistance per instance whatever its fingers,
