@@ -207,3 +207,15 @@ at 0.75 mA it cost 5.4 dB, so ``spec:gain`` caught it only at ss_hot with 0.4 dB
 the imbalance row is met, the fault aims at it: dev runs of the ``ac`` bench on the patched copy read
 2.39 dB at tt, 2.34 dB at ss_hot and 2.47 dB at ff_cold against 1.0 dB, while the gain falls only to
 14.3 dB at ss_hot.
+
+Wake-up held back by the start-up follower
+------------------------------------------
+
+After the redesign the wakeup row read 1670 ns at ss_cold against 1000 ns. The saved waveforms showed
+vaux climbing at about 0.4 V/us for 900 ns: while drep and srep sit near vdd the loop amplifier is off,
+and only the start-up follower (0.5 um / 2 um) lifts vaux. Four times the amplifier's tail current
+gained only 60 ns. The follower is now 2 um / 0.5 um (vaux settles in 380 ns), Rb is 3 kohm so that M2's
+gate follows vaux through Cin2 in 21 ns, and the LNA's gate resistors are 1.55 kohm, because the supply
+current settles only once the gates are within about a millivolt. Dev runs of the ``wakeup`` bench at
+ss_cold read 1169 ns with the follower alone, 823 ns with Rb as well and 620 ns with all three. The two
+resistors cost 0.08 dB of NF at tt (3.63 to 3.71 dB) and at ss_hot (4.97 to 5.05 dB).
