@@ -1,17 +1,34 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST := env PYTHONPATH=python python3 -m pytest -q
-TYPICAL_BENCHES := ac noise sp bare tran wakeup
+BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/snapbalun.toml)
 
-.PHONY: all typical check-python test signoff pending
+.PHONY: all typical python-deps check-python test signoff pending
 
-all: typical
+all: build/extracted/core_grouped.spice typical
 
-typical:
-	@for bench in $(TYPICAL_BENCHES); do \
-	  signoff sim signoff/snapbalun.toml $$bench --corner tt || exit 1; \
-	done
+build/core.gds: layout/core.py
+	$(or $(PYTHON_EXE),python3) layout/core.py $@
 
-check-python:
+# The RF model's gate resistance is per instance, so Magic's fingers are regrouped into the
+# schematic's instances before simulation.
+build/extracted/core_grouped.spice: build/core.gds layout/regroup.py $(wildcard spice/*.spice)
+	signoff extract signoff/core.toml core -D extracted_netlist=
+	python3 layout/regroup.py build/extracted/core.spice $@
+
+typical: python-deps
+	@mkdir -p build; : > build/typical.log; failed=""; \
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/snapbalun.toml $$bench --corner tt > build/typical.$$bench.log 2>&1; status=$$?; \
+	  cat build/typical.$$bench.log | tee -a build/typical.log; \
+	  if [ $$status -ne 0 ] && ! grep -q '^row .*, missed' build/typical.$$bench.log; then failed="$$failed $$bench"; fi; \
+	done; \
+	echo; echo "rows missed at tt:"; grep '^row .*, missed' build/typical.log || echo "none"; \
+	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed"; exit 1; fi
+
+python-deps:
+	@python3 -c 'import numpy, skrf, pytest' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest
+
+check-python: python-deps
 	$(PYTEST)
 
 pending:
@@ -24,4 +41,8 @@ signoff: pending
 	  signoff run $$config || exit 1; \
 	done
 
-test: check-python signoff
+test: build/extracted/core_grouped.spice check-python signoff
+
+.PHONY: crossings
+crossings:
+	crossings/run.sh

@@ -3,7 +3,7 @@
 * COMMON DRAIN
 * M1 and M2 are split into cells of a few fingers because the RF model adds about 40 ohm
 * of gate resistance per instance, and that resistance sits in series with the input.
-XM1a vdd g1 s1 gnd sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1  ; 150 um in all at 0.4 mA, gm/Id near 17
+XM1a vdd g1 s1 gnd sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1  ; 150 um in all at 0.3 mA, gm/Id near 20
 XM1b vdd g1 s1 gnd sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1
 XM1c vdd g1 s1 gnd sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1
 XM1d vdd g1 s1 gnd sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1
@@ -17,7 +17,7 @@ XMN g1 off gnd gnd sg13_lv_nmos w=1u l=0.13u  ; pulls M1 gate low when off
 * COMMON SOURCE
 * M2 runs four times M1's density so that its smaller gm/Id balances the follower's
 * lower gain into s1. A wider M2 unbalances the outputs and adds capacitance at rfin.
-XM2a s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1  ; 20 um in all, 0.4 mA
+XM2a s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1  ; 20 um in all, 0.3 mA
 XM2b s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 XM2c s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 XM2d s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1

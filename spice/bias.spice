@@ -19,13 +19,13 @@ XMsteer iref off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1        ; sinks the refer
 * PMOS MIRROR
 XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2      ; 12.5 uA a finger
 XMpoff pgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMpaux drep pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8         ; 100 uA, one M2 finger
+XMpaux drep pgate vdd vdd sg13_lv_pmos w=30u l=1u ng=6         ; 75 uA, one M2 finger
 XMplna vlna pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=16        ; 200 uA, eight M3 fingers
 XMpcas vcas pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2         ; 25 uA
 XMptail tail pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2        ; 25 uA
 
 * AUX REPLICA
-* M1rep (M1's density) over one M2 finger at 100 uA, so srep is the s2 level.
+* M1rep (M1's density) over one M2 finger at 75 uA, so srep is the s2 level.
 * The replica gates have a pin of their own, vauxrep, so that a bench can open the loop
 * at the cell's edge. The core ties vauxrep to vaux.
 XM1rep vdd pdb srep gnd sg13_lv_nmos w=37.5u l=0.13u ng=5      ; gate at vdd while on, M1's density
@@ -33,7 +33,7 @@ XM2stack srep vauxrep gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1
 XM2rep drep vauxrep gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1     ; 1:4 to M2
 
 * LOOP AMPLIFIER
-* The loop sets vaux so that M2rep carries its 100 uA with drep equal to srep, which keeps
+* The loop sets vaux so that M2rep carries its 75 uA with drep equal to srep, which keeps
 * DIBL out of the M2 mirror at every supply.
 XMina ma drep tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMinb vaux srep tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
@@ -45,7 +45,7 @@ XRaux zaux gnd gnd rppd w=2u l=3.85u                           ; 500 ohm, zero f
 * START-UP
 * When the mirror comes up with vaux low, drep and srep both rise near vdd and the pair is off.
 * This follower lifts vaux until M2rep pulls drep down, and is off in normal operation.
-XMstart vdd drep vaux gnd sg13_lv_nmos w=0.5u l=2u ng=1
+XMstart vdd drep vaux gnd sg13_lv_nmos w=2u l=0.5u ng=1        ; sized so vaux reaches its level within 0.4 us
 
 * LNA REPLICA
 * The vlna leg carries 200 uA because it must charge both LNA gates (about 28 pF each)

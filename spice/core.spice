@@ -3,9 +3,4 @@ Xaux rfin s1 s2 vaux off vdd gnd auxpair
 Xlna s1 s2 outp outn srcp srcn vlna vcas vdd gnd lna
 Xbias iref pd vaux vaux vlna vcas off vdd gnd bias
 
-* ESTIMATED WIRE LOADS
-Xwire_vaux vaux gnd cparasitic c=15f
-Xwire_vlna vlna gnd cparasitic c=25f
-Xwire_vcas vcas gnd cparasitic c=25f
-Xwire_off off gnd cparasitic c=10f
 .ends core

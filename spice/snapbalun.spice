@@ -1,4 +1,4 @@
-.param l_degeneration=0.8n l_load=8.5n
+.param l_degeneration=1.0n l_load=8.5n
 
 .subckt snapbalun rfin outp outn iref pd vdd gnd
 Xcore rfin s1 s2 outp outn srcp srcn iref pd vdd gnd core

@@ -1,5 +1,4 @@
 snapbalun ac: gain, imbalance and phase over the band
-.include spice/core.spice
 .include spice/snapbalun.spice
 .include tb/mixer_load.spice
 

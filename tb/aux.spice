@@ -4,8 +4,8 @@ aux block bench
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Voff off 0 0
-Iref vdd vaux 100u
-XMB vaux vaux 0 0 sg13_lv_nmos w=5u l=0.13u ng=1  ; one M2 finger at its 100 uA
+Iref vdd vaux 75u
+XMB vaux vaux 0 0 sg13_lv_nmos w=5u l=0.13u ng=1  ; one M2 finger at its 75 uA
 
 * LNA INPUT STAND-IN
 * 26.5 - j43.5 ohm across the secondary, the LNA's input at 2.44 GHz and tt, noiseless

@@ -1,5 +1,4 @@
 snapbalun noise: NF over the band, source counted at 290 K
-.include spice/core.spice
 .include spice/snapbalun.spice
 .include tb/mixer_load.spice
 

@@ -1,5 +1,4 @@
 snapbalun sp: three-port S-parameters, rfin, outp, outn
-.include spice/core.spice
 .include spice/snapbalun.spice
 .include tb/mixer_load.spice
 

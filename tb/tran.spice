@@ -1,5 +1,4 @@
 snapbalun tran: 2.44 GHz tone after power-down is released
-.include spice/core.spice
 .include spice/snapbalun.spice
 .include tb/mixer_load.spice
 

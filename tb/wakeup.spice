@@ -1,5 +1,4 @@
 snapbalun wakeup: settling after power-down is released, no tone
-.include spice/core.spice
 .include spice/snapbalun.spice
 .include tb/mixer_load.spice
 
@@ -13,9 +12,9 @@ Vpd pdrive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Rpd pdrive pd 100
 
 .control
-save vdd#branch xdut.xcore.vaux xdut.xcore.vlna xdut.xcore.vcas xdut.xcore.xlna.gp xdut.xcore.xlna.gn xdut.xcore.xaux.g1 xdut.xcore.xaux.g2 xdut.s1 xdut.s2
+save vdd#branch xdut.xcore.vaux xdut.xcore.vlna xdut.xcore.vcas xdut.xcore.xlna_gp xdut.xcore.xlna_gn xdut.xcore.xaux_g1 xdut.xcore.xaux_g2 xdut.s1 xdut.s2
 tran 1n 2.5u 0 2n
 let supply = -vdd#branch
-wrdata wakeup.dat supply xdut.xcore.vaux xdut.xcore.vlna xdut.xcore.vcas xdut.xcore.xlna.gp xdut.xcore.xlna.gn xdut.xcore.xaux.g1 xdut.xcore.xaux.g2 xdut.s1 xdut.s2
+wrdata wakeup.dat supply xdut.xcore.vaux xdut.xcore.vlna xdut.xcore.vcas xdut.xcore.xlna_gp xdut.xcore.xlna_gn xdut.xcore.xaux_g1 xdut.xcore.xaux_g2 xdut.s1 xdut.s2
 .endc
 .end
