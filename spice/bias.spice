@@ -44,7 +44,8 @@ XRaux zaux gnd gnd rppd w=2u l=3.85u                           ; 500 ohm, zero f
 
 * START-UP
 * When the mirror comes up with vaux low, drep and srep both rise near vdd and the pair is off.
-* This follower lifts vaux until M2rep pulls drep down, and is off in normal operation.
+* This follower lifts vaux until M2rep pulls drep down. In normal operation it carries at most
+* about 1 uA (ff_cold), which leaves 40 dB of loop gain.
 XMstart vdd drep vaux gnd sg13_lv_nmos w=2u l=0.5u ng=1        ; sized so vaux reaches its level within 0.4 us
 
 * LNA REPLICA
@@ -53,7 +54,7 @@ XMstart vdd drep vaux gnd sg13_lv_nmos w=2u l=0.5u ng=1        ; sized so vaux r
 * M5rep is at half density. Its lower Vgs offsets the DIBL that M5 sees at its
 * higher drain voltage, so M3rep sits at the drain voltage of M3.
 XM5rep vlna vcas mrep gnd sg13_lv_nmos w=16u l=0.13u ng=4
-XM3rep mrep vlna gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8       ; 1:15 to M3, 3.0 mA a side
+XM3rep mrep vlna gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8       ; 1:15 to M3, 2.8 mA a side at tt
 XClna vlna gnd cap_cmim w=30u l=30u                            ; 1.35 pF
 
 * CASCODE BIAS

@@ -13,7 +13,7 @@ XRbn vlna gn gnd rppd w=1u l=5.9u  ; 1.55 kohm
 * INPUT PAIR
 * The RF model adds about 40 ohm of gate resistance per instance whatever its fingers,
 * so each device is split into 15 cells of 40 um to bring it near 3 ohm.
-XM3a dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1  ; 600 um in all, 3.0 mA at M3rep's density
+XM3a dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1  ; 600 um in all, 2.8 mA at M3rep's density
 XM3b dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM3c dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM3d dp gp srcp gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
@@ -49,7 +49,7 @@ XCexp gp srcp cap_cmim w=30.55u l=30.55u  ; 1.4 pF, sets the input's real part w
 XCexn gn srcn cap_cmim w=30.55u l=30.55u  ; 1.4 pF
 
 * CASCODES
-XM5a outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1  ; 120 um, 3.0 mA
+XM5a outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1  ; 120 um, 2.8 mA
 XM5b outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM6a outn vcas dn gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM6b outn vcas dn gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1

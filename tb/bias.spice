@@ -1,4 +1,5 @@
-bias block testbench with the aux and LNA devices as loads
+bias block testbench with the aux pair and the LNA as loads
+.include spice/snapbalun.spice
 
 * SUPPLIES
 Vsup vdd 0 {vdd}
@@ -11,21 +12,23 @@ Iref 0 iref dc 50u
 Vpd pd_drive 0 pulse({vdd} 0 1u 100p 100p 10u 20u)
 Rpd pd_drive pd 50                                ; 100 ps edge through 50 ohm
 
-Xdut iref pd vaux vlna vcas off vdd_cell 0 bias
+Xdut iref pd vaux vaux vlna vcas off vdd_cell 0 bias
 
-* AUX PAIR LOAD, M1 REPLICA OVER M2
-XRaux vaux gaux 0 rppd w=1u l=38u                 ; 10 kohm
-XM1 vdd_aux vdd_aux s2 0 sg13_lv_nmos w=100u l=0.13u ng=20
-XM2 s2 gaux 0 0 sg13_lv_nmos w=50u l=0.13u ng=10
+* AUX PAIR, SECONDARY AS ITS DC PATH
+Xaux tap s1 s2 vaux off vdd_aux 0 auxpair
+Xbalun tap 0 s1 s2 xfmr
+Rsource tap 0 50
 
-* LNA LOAD, M5 OVER M3
-XRlna vlna glna 0 rppd w=1u l=11.8u               ; 3.1 kohm, as in the LNA
-XM3 d3 glna 0 0 sg13_lv_nmos w=480u l=0.13u ng=96
-XM5 vdd_lna vcas d3 0 sg13_lv_nmos w=120u l=0.13u ng=24
+* LNA, COILS AS ITS DC PATHS
+Xlna s1 s2 outp outn srcp srcn vlna vcas vdd_lna 0 lna
+Xls_p srcp 0 0 coil l={l_degeneration}
+Xls_n srcn 0 0 coil l={l_degeneration}
+Xload_p outp vdd_lna 0 coil l={l_load}
+Xload_n outn vdd_lna 0 coil l={l_load}
 
 .control
-save time v(vaux) v(vlna) v(vcas) v(s2) v(d3) i(vsup) i(vcell) i(vm1) i(vm5)
-+ @n.xm3.nsg13_lv_nmos[vds] @n.xm3.nsg13_lv_nmos[vdss]
+save time v(vaux) v(vlna) v(vcas) v(s2) v(xlna.dp) i(vsup) i(vcell) i(vm1) i(vm5)
++ @n.xlna.xm3a.nsg13_lv_nmos[vds] @n.xlna.xm3a.nsg13_lv_nmos[vdss]
 tran 1n 4u 0 2n
 let isup = -i(vsup)
 let n = length(time) - 1
@@ -39,9 +42,9 @@ let i_pd_ua = isup[k] * 1e6
 
 * SETTLED VALUES
 let i_aux_ma = i(vm1)[n] * 1e3
-let i_lna_ma = i(vm5)[n] * 1e3
+let i_lna_ma = i(vm5)[n] * 1e3 / 2
 let i_bias_ma = i(vcell)[n] * 1e3
-let margin = @n.xm3.nsg13_lv_nmos[vds] - @n.xm3.nsg13_lv_nmos[vdss]
+let margin = @n.xlna.xm3a.nsg13_lv_nmos[vds] - @n.xlna.xm3a.nsg13_lv_nmos[vdss]
 let m3_margin_v = margin[n]
 
 * WAKE-UP, LAST EXIT FROM THE 1 PERCENT BAND
@@ -73,7 +76,7 @@ echo "vaux_v = $&vaux_v"
 echo "vlna_v = $&vlna_v"
 echo "vcas_v = $&vcas_v"
 echo "s2_v = $&s2_v"
-let d3_v = v(d3)[n]
+let d3_v = v(xlna.dp)[n]
 echo "d3_v = $&d3_v"
 .endc
 .end
