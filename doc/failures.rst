@@ -57,67 +57,75 @@ series capacitor and brings back the first circuit's trade. The aux_phase row st
 Attempt 3: the pair's operating point
 -------------------------------------
 
-With every other part fixed, the current of the pair was varied through the width of its mirror leg
-(Mpaux), which also moves its gm/Id. Dev runs of the ``bare``, ``sp`` and ``noise`` benches on
-copies of the cells, 2026-12-24:
+With every other part of the final design fixed, the current of the pair was varied through the
+width of its mirror leg (Mpaux), which also moves its gm/Id. The drop is the ``bare`` bench on the
+schematic at tt. S11 and the NF at ss_hot are the ``sp`` and ``noise`` benches on the extracted core,
+with Mpaux changed in the schematic and in the regrouped netlist together. Dev runs, 2026-12-24:
 
 .. list-table::
    :header-rows: 1
 
    * - Aux current (mA)
-     - NF at tt (dB)
+     - NF at tt, schematic (dB)
      - Bare reference (dB)
      - Drop (dB)
-     - S11 at ff_cold (dB)
-     - K at ff_cold
-     - NF at ss_hot (dB)
+     - S11 at ff_cold, extracted (dB)
+     - K at ff_cold, extracted
+     - NF at ss_hot, extracted (dB)
    * - 0.1
-     - 3.83
-     - 3.87
-     - 0.04
+     - 3.93
+     - 3.95
+     - 0.02
      -
      -
      -
    * - 0.2
-     - 3.74
-     - 3.87
-     - 0.13
-     -
-     -
-     -
+     - 3.84
+     - 3.95
+     - 0.11
+     - -8.37
+     - 9.0
+     - 5.42
+   * - 0.3
+     - 3.78
+     - 3.95
+     - 0.17
+     - -7.62
+     - 9.0
+     - 5.32
    * - 0.4
-     - 3.63
-     - 3.87
-     - 0.24
-     - -7.73
-     - 6.9
-     - 4.97
+     - 3.73
+     - 3.95
+     - 0.22
+     - -6.99
+     - 8.9
+     - 5.24
    * - 0.6
-     - 3.57
-     - 3.87
-     - 0.30
-     - -6.58
-     - 2.4
-     - 4.86
+     - 3.66
+     - 3.95
+     - 0.29
+     - -5.92
+     - 5.2
+     - 5.13
    * - 0.8
-     - 3.53
-     - 3.87
-     - 0.34
-     - -5.63
-     - -2.4
-     - 4.79
+     - 3.62
+     - 3.95
+     - 0.33
+     - -5.02
+     - -0.66
+     - 5.06
    * - 1.0
-     - 3.50
-     - 3.87
-     - 0.37
+     - 3.59
+     - 3.95
+     - 0.36
      -
      -
      -
 
-Above 0.4 mA S11 misses its limit at ff_cold, and at 0.8 mA the front end is no longer
-unconditionally stable. The most that any current gives is 0.37 dB, short of 1.0 dB, and the idealised
-study of the topology gives about 0.3 dB at this NF. The pair stays at 0.4 mA and nf_vs_bare stays listed
-with its best figure.
+Above 0.3 mA S11 misses its limit at ff_cold on the extracted core, and at 0.8 mA the front end is no
+longer unconditionally stable. The most that any current gives is 0.36 dB, short of 1.0 dB, and the
+idealised study of the topology gives about 0.3 dB at this NF. The pair stays at 0.3 mA and
+nf_vs_bare stays listed with its best figure.
 
 Common-mode coil raises the imbalance
 -------------------------------------
@@ -131,8 +139,8 @@ at most 0.13 dB over the corners and 0.28 dB over 20 mismatch samples.
 Larger aux current breaks stability
 -----------------------------------
 
-At 0.8 mA the pair's negative conductance took K to -2.4 at ff_cold (table above). The pair runs at
-0.4 mA, where K is at least 7 at every corner.
+At 0.8 mA the pair's negative conductance took K to -0.66 at ff_cold on the extracted core (table
+above). The pair runs at 0.3 mA.
 
 One gate resistance per instance
 --------------------------------
@@ -219,3 +227,35 @@ gate follows vaux through Cin2 in 21 ns, and the LNA's gate resistors are 1.55 k
 current settles only once the gates are within about a millivolt. Dev runs of the ``wakeup`` bench at
 ss_cold read 1169 ns with the follower alone, 823 ns with Rb as well and 620 ns with all three. The two
 resistors cost 0.08 dB of NF at tt (3.63 to 3.71 dB) and at ss_hot (4.97 to 5.05 dB).
+
+Extraction loses the RF gate resistance
+---------------------------------------
+
+Magic extracts one transistor a finger, and the kit's RF model adds its fixed gate resistance per
+instance, so the per-finger netlist put about 1 ohm in series with each LNA gate where the schematic
+has about 3.8 ohm, and read the noise figure optimistically. It also ran about seven times slower,
+because every finger carries the model's non-quasi-static nodes. ``layout/regroup.py`` now regroups
+the fingers into the schematic's instances, summing their junction areas and perimeters, and the
+configurations simulate that netlist. The sign-off checks that it matches the schematic and holds
+Magic's wiring capacitance.
+
+S11 lost on the extracted core
+------------------------------
+
+The first extraction of the redesigned core read S11 of -7.72 dB at tt and -6.74 dB at ff_cold, against
+-9.15 and -7.73 dB on the schematic, and NF rose by 0.14 dB at tt and 0.29 dB at ss_hot. Dev runs of the
+input admittance at 2.44 GHz traced most of the S11 loss to the extracted devices' pre_layout=0 models,
+whose fringe capacitance is left to the extraction (conductance 11.8 to 9.1 mS without the wiring
+capacitance). Moving the 184 fF under each coupling capacitor from the LNA gate to s1 and s2 gained only
+0.16 dB. Of the levers left, a larger Cex cost the most noise (0.15 pF more gave -7.96 dB but 5.42 dB at
+ss_hot), so the pair dropped from 0.4 to 0.3 mA (-7.62 dB at ff_cold, 5.32 dB at ss_hot) and the
+degeneration coils grew from 0.8 to 1.0 nH (0.25 dB of S11 at no cost in NF).
+
+Transient stalled at ss_cold on the extracted core
+--------------------------------------------------
+
+The wakeup bench at ss_cold did not finish in 10 minutes on the extracted core, and 0.3 us took more
+than 5 minutes in a dev run. The truncation-error check on the RF model's non-quasi-static charges cut
+the time step to about 0.1 ps. With chgtol=1e-12 in the configuration's options the same 0.3 us ran in
+3 s, and the whole wakeup bench reads 603 ns. The start-up bench met the same stall and gave the same
+figures at tt and ff_cold with and without the option.

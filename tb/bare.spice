@@ -1,50 +1,65 @@
-snapbalun bare: NF of the hybrid and of the same circuit with the aux pair taken out
-.include spice/core.spice
+snapbalun bare: NF of the hybrid and of the same circuit with the aux pair taken out, on the schematic
 .include spice/snapbalun.spice
 .include tb/mixer_load.spice
+
+* SCHEMATIC HYBRID
+* The row compares schematics, so this bench places the core's blocks itself with the
+* wire loads estimated before the core was drawn, rather than the extracted core.
+.subckt hybrid rfin outp outn iref pd vdd gnd
+Xaux rfin s1 s2 vaux off vdd gnd auxpair
+Xlna s1 s2 outp outn srcp srcn vlna vcas vdd gnd lna
+Xbias iref pd vaux vaux vlna vcas off vdd gnd bias
+Xwire_vaux vaux gnd cparasitic c=15f
+Xfront rfin s1 s2 outp outn srcp srcn vlna vcas off vdd gnd front
+.ends hybrid
+
+* BARE REFERENCE
+* The same with M1, M2, their input capacitors, gate bias and switches taken out. The
+* secondary has no DC path without the pair, so 1 Mohm returns hold it. The vaux line
+* and its wire load serve only the pair and go with it.
+.subckt bare rfin outp outn iref pd vdd gnd
+Xlna s1 s2 outp outn srcp srcn vlna vcas vdd gnd lna
+Xbias iref pd vaux vaux vlna vcas off vdd gnd bias
+Rreturn_p s1 gnd 1meg
+Rreturn_n s2 gnd 1meg
+Xfront rfin s1 s2 outp outn srcp srcn vlna vcas off vdd gnd front
+.ends bare
+
+* SHARED PARTS
+* transformer, coils and the estimated wire loads of the core and its feeds
+.subckt front rfin s1 s2 outp outn srcp srcn vlna vcas off vdd gnd
+Xbalun rfin gnd s1 s2 xfmr
+Xls_p srcp gnd gnd coil l={l_degeneration}
+Xls_n srcn gnd gnd coil l={l_degeneration}
+Xload_p outp vdd gnd coil l={l_load}
+Xload_n outn vdd gnd coil l={l_load}
+Xwire_vlna vlna gnd cparasitic c=25f
+Xwire_vcas vcas gnd cparasitic c=25f
+Xwire_off off gnd cparasitic c=10f
+Xwire_rfin rfin gnd cparasitic c=40f
+Xwire_s1 s1 gnd cparasitic c=40f
+Xwire_s2 s2 gnd cparasitic c=40f
+Xwire_srcp srcp gnd cparasitic c=30f
+Xwire_srcn srcn gnd cparasitic c=30f
+Xwire_outp outp gnd cparasitic c=40f
+Xwire_outn outn gnd cparasitic c=40f
+.ends front
 
 Vdd vdd 0 {vdd}
 Vpd pdrive 0 0
 Rpd pdrive pd 100
 
-* HYBRID
 Vemf emf 0 dc 0 ac 1
 Rsource emf rfin 50 noisy=0
-Xdut rfin outp outn iref pd vdd 0 snapbalun
+Xdut rfin outp outn iref pd vdd 0 hybrid
 Xmixer outp outn vdd 0 mixer_load
 Iref vdd iref 50u
 
-* BARE REFERENCE
-* The top level and core as above, with M1, M2, their input capacitors, gate bias and
-* switches taken out. The secondary has no DC path without the pair, so 1 Mohm returns
-* hold it. Nothing left here serves only the pair.
 Vemf_bare emf_bare 0 dc 0 ac 1
 Rsource_bare emf_bare rfin_bare 50 noisy=0
-Xbalun_bare rfin_bare 0 s1_bare s2_bare xfmr
-Rreturn_p s1_bare 0 1meg
-Rreturn_n s2_bare 0 1meg
-Xlna_bare s1_bare s2_bare outp_bare outn_bare srcp_bare srcn_bare vlna_bare vcas_bare vdd 0 lna
-Xbias_bare iref_bare pd vaux_bare vaux_bare vlna_bare vcas_bare off_bare vdd 0 bias
-Iref_bare vdd iref_bare 50u
-Xls_p_bare srcp_bare 0 0 coil l={l_degeneration}
-Xls_n_bare srcn_bare 0 0 coil l={l_degeneration}
-Xload_p_bare outp_bare vdd 0 coil l={l_load}
-Xload_n_bare outn_bare vdd 0 coil l={l_load}
+Xdut_bare rfin_bare outp_bare outn_bare iref_bare pd vdd 0 bare
 Xmixer_bare outp_bare outn_bare vdd 0 mixer_load
-
-* WIRE LOADS OF THE BARE REFERENCE
-* the same estimates as spice/core.spice and spice/snapbalun.spice
-Xwire_vaux_bare vaux_bare 0 cparasitic c=15f
-Xwire_vlna_bare vlna_bare 0 cparasitic c=25f
-Xwire_vcas_bare vcas_bare 0 cparasitic c=25f
-Xwire_off_bare off_bare 0 cparasitic c=10f
-Xwire_rfin_bare rfin_bare 0 cparasitic c=40f
-Xwire_s1_bare s1_bare 0 cparasitic c=40f
-Xwire_s2_bare s2_bare 0 cparasitic c=40f
-Xwire_srcp_bare srcp_bare 0 cparasitic c=30f
-Xwire_srcn_bare srcn_bare 0 cparasitic c=30f
-Xwire_outp_bare outp_bare 0 cparasitic c=40f
-Xwire_outn_bare outn_bare 0 cparasitic c=40f
+Iref_bare vdd iref_bare 50u
 
 .control
 noise v(outp, outn) Vemf lin 18 2.4g 2.4835g
