@@ -30,7 +30,7 @@ names the bench or run that now covers it.
      - serious
      - The bare reference uses the lumped model. The plan gave the aux pair 1.5 mA
        for at least 2.5 dB over the bare transformer. That current cancelled the input
-       conductance, so the pair now runs at 0.4 mA and the drop is 0.24 dB (open).
+       conductance, so the pair now runs at 0.3 mA and the drop is 0.17 dB (open).
      - ``bare`` bench (``nf_vs_bare``); ``aux`` block bench (``nf_hb_db``, ``boost_db``)
    * - R3
      - From tt to ss_hot the least gain over the band falls about 5.5 dB, and the
@@ -147,26 +147,30 @@ that gave it.
        extraction leaves 3.65 dB at tt on the schematic, and a fixed current in
        weak inversion loses gm with temperature.
      - serious
-     - Targets 3.6 dB at tt and 5.0 dB at ss_hot. The schematic reads 3.63 and
-       4.97 dB (``noise`` bench, 2026-12-24). The noise breakdown and the share of the
-       spread that temperature does not explain are in the README.
+     - Targets 3.6 dB at tt and 5.0 dB at ss_hot. The first redesign read 3.63 and
+       4.97 dB on the schematic. The faster wake-up and the match on the extracted core
+       cost NF, and the extracted core reads 3.88 and 5.32 dB (``noise`` bench,
+       ``signoff run`` of 2026-12-24), within the 5.5 dB limit but short of both targets.
+       The noise breakdown and the share of the spread that temperature does not explain
+       are in the README.
      - ``noise`` bench at every corner on the extracted core
    * - V2
      - At the NF that the nf row allows, the drop against the bare transformer
        cannot reach 1.0 dB with one shared aux current.
      - serious
-     - Confirmed on the transistors: 0.24 dB at 0.4 mA, at most 0.37 dB at 1.0 mA
+     - Confirmed on the transistors: 0.17 dB at 0.3 mA, at most 0.36 dB at 1.0 mA
        (table in ``failures.rst``, attempt 3). The row stays listed with its best figure.
      - ``bare`` bench, row ``nf_vs_bare``
    * - V3
      - A wide weak-inversion pair puts over 1 pF on rfin, which breaks S11 or
        turns the two paths apart.
      - serious
-     - M1 is 150 um and M2 20 um. A dev split of the input admittance at 2.44 GHz and
-       tt gives 15.0 + j2.1 mS without the pair, the gates add 0.2 + j2.8 mS (about
-       0.18 pF), and the pair's reflected current adds -3.4 + j0.3 mS. S11 is at most
-       -7.73 dB (ff_cold). The two paths still sit 64 degrees apart at tt, for the reason
-       given in ``failures.rst``.
+     - M1 is 150 um and M2 20 um. A dev split of the input admittance at 2.44 GHz
+       and tt, with the pair at 0.4 mA on the schematic, gives 15.0 + j2.1 mS
+       without the pair. The gates add 0.2 + j2.8 mS (about 0.18 pF), and the pair's
+       reflected current adds -3.4 + j0.3 mS. S11 on the extracted core is at most
+       -7.62 dB (ff_cold) with the pair at 0.3 mA. The two paths still sit 58 to 73
+       degrees apart, for the reason given in ``failures.rst``.
      - ``sp`` and ``aux`` benches
    * - V4
      - A model whose parameters come from a split drive of the whole circuit
@@ -180,7 +184,8 @@ that gave it.
        a 1 mA pair.
      - minor
      - The LNA's inputs grew from 480 to 600 um at the same density and the pair
-       fell to 0.4 mA. Power is 7.81 mW at tt (``tran`` bench, 2026-12-24).
+       fell to 0.3 mA. Power is 7.57 mW at tt (``tran`` bench on the extracted core,
+       2026-12-24).
      - ``power`` row
    * - V6
      - In power-down, Rg tied to vdd would draw 0.08 to 0.44 mA through M1's

@@ -16,21 +16,28 @@ LNA with inductive source degeneration and added gate-source capacitance follows
                  vdd                                   vdd
                   |                                     |
       +--Cin1--- M1 (CD, gate to vdd by Rg)        Lload x2 (8.5 nH)
-      |           | s1 --------+                        |
+      |  7 pF     | s1 --------+                        |
 rfin -+                    secondary 3.5 nH        outp   outn ---> mixer RF input
-      |           | s2 --------+                        |
+      |  7 pF     | s2 --------+                        |
       +--Cin2--- M2 (CS)                           M5/M6 cascodes (vcas)
       |                     s1, s2 --Cc--> M3/M4 gates, Cex to source
-      +--Cser--- primary 3.5 nH, k 0.83 --- gnd         |
-                                                   Ls x2 (1.5 nH) to gnd
+      +--------- primary 3.5 nH, k 0.83 --- gnd         |
+                                                   Ls x2 (1.0 nH) to gnd
 iref, pd ---> bias: vaux loop (M2), vlna replica (M3/M4), vcas; pd = 1 pulls every line to gnd
 ```
+
+The core (aux pair, LNA transistors, bias cell, their resistors and MIM capacitors) is drawn by
+`layout/core.py` and simulated from its extraction. The transformer and the four coils are lumped
+models outside the core (Q 8 at 2.4 GHz, as specified), attached at the top level in
+`spice/snapbalun.spice`.
+
+![drawn core](doc/core.png)
 
 ## Ports
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
-| rfin | input | DC-blocked by Cser | 50 ohm antenna port |
+| rfin | input | 0 V DC through the primary | 50 ohm antenna port |
 | outp, outn | output | vdd DC through the load coils | to the mixer, which AC-couples |
 | iref | input | 50 uA sunk, 0.58 to 0.71 V | reference current; steered to gnd in power-down |
 | pd | input | CMOS level, 1 = power-down | |
@@ -39,51 +46,92 @@ iref, pd ---> bias: vaux loop (M2), vlna replica (M3/M4), vcas; pd = 1 pulls eve
 
 ## Results
 
-Every figure below comes from `signoff run signoff/snapbalun.toml` of 2026-12-23 on the schematic
-(transistors with estimated wire loads, lumped coil and transformer models). No layout is drawn yet,
-so none is extracted. Worst means worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and,
-for the band figures, over 2.400 to 2.4835 GHz.
+The figures below come from `signoff run signoff/snapbalun.toml` and `signoff run
+signoff/core.toml` of 2026-12-24. The whole-circuit rows (noise, ac, sp, tran, wakeup and the
+start-up bench) simulate the extracted core, with its fingers regrouped into the schematic's
+instances, and the lumped transformer and coils. The drop against the bare transformer is taken
+on the schematic, as the specification asks, and so are the block rows. Worst means worst over the
+four corners (tt, ss_hot, ss_cold, ff_cold) and, for band figures, over 2.400 to 2.4835 GHz.
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| NF (dB) | at most 5.5 | 4.09 | 5.44 (ss_hot) | met |
-| Gain, EMF to output (dB) | at least 11 | 18.2 | 15.8 (ss_hot) | met |
-| NF below the bare transformer's (dB) | at least 1.0, tt | 0.30 | | not met |
-| Amplitude imbalance (dB) | at most 1.0 | 1.14 | 1.30 (ss_cold) | not met |
-| Imbalance under mismatch, 20 samples (dB) | at most 1.0 | 1.33 | | not met |
-| S11 (dB) | at most -7 | -5.7 | -4.8 (ff_cold) | not met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 7.08 | 6.34 (ss_cold) | met |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.67 | 0.74 (ss_cold) | met |
-| Power (mW) | at most 10, tt | 6.72 | | met |
-| Transient gain at 2.44 GHz (dB) | at least 11 | 18.2 | 16.0 (ss_hot) | met |
-| Wake-up after pd falls (ns) | at most 1000 | 476 | 831 (ss_cold) | met |
-| NF at tt, stretch (dB) | at most 4.5 | 4.09 | | met |
-| Phase error, stretch (deg) | at most 5 | 9.3 | 11.1 (ff_cold) | not met |
-| Model against transistors (dB) | at most 0.5 | | | not built |
+| Row | Limit | tt | Worst | Netlist | Status |
+|---|---|---|---|---|---|
+| NF (dB) | at most 5.5 | 3.88 | 5.32 (ss_hot) | extracted core | met |
+| Gain, EMF to output (dB) | at least 11 | 19.3 | 17.0 (ss_hot) | extracted core | met |
+| NF below the bare transformer's (dB) | at least 1.0, tt | 0.17 | | schematic | not met |
+| Amplitude imbalance (dB) | at most 1.0 | 0.08 | 0.11 (ss_hot) | extracted core | met |
+| Imbalance under mismatch, 20 samples (dB) | at most 1.0 | | 0.21 (tt, sample 12) | extracted core | met |
+| S11 (dB) | at most -7 | -8.81 | -7.62 (ff_cold) | extracted core | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 9.94 | 8.96 (ff_cold) | extracted core | met |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.74 | 0.80 (ss_cold) | extracted core | met |
+| Power (mW) | at most 10, tt | 7.57 | | extracted core | met |
+| Transient gain at 2.44 GHz (dB) | at least 11 | 19.4 | 17.1 (ss_hot) | extracted core | met |
+| Wake-up after pd falls (ns) | at most 1000 | 504 | 603 (ss_cold) | extracted core | met |
+| NF at tt, stretch (dB) | at most 4.5 | 3.88 | | extracted core | met |
+| Phase error, stretch (deg) | at most 5 | 5.43 | 5.57 (ff_cold) | extracted core | not met |
+| Model against transistors (dB) | at most 0.5 | | | | not built |
 
-The rows that are not met, and every part that is not built yet (the layout, the SystemVerilog
-model, two planted faults, the crossing runs and the datasheet), are listed with their best figure
-and reason in `signoff/pending`, which CI prints. The causes and what was tried are in
-`doc/failures.rst`.
+The core alone passes drc and lvs in `signoff/core.toml` (162,250 um2), and draws 6.31 mA at tt with
+its transformer and coils. The vaux loop has at least 90 degrees of phase margin and one unity-gain
+crossing at every corner (loop bench, schematic cells), and the start-up bench brings the aux current
+to within 0.001% of its operating point after a 1 us supply ramp at every corner (extracted core).
+
+signoff labels every row "on the schematic", because the transformer and coils have no layout. The
+figures above name the netlist that each bench really simulates, and `make test` checks that the
+whole-circuit benches placed the extracted core.
+
+The rows that are not met, and every part that is not built yet (the SystemVerilog model, the
+coupling fault, the IIP3 estimate and the datasheet), are listed with their best figure and reason in
+`signoff/pending`, which CI prints. The causes and what was tried are in `doc/failures.rst`, and the
+crossing corners outside CI are in `doc/crossings.rst`.
+
+The pending list also holds the specification's own script for LU.b and the wide-metal spacing. The
+project does not write it, because the sign-off's drc check runs the kit's deck, which holds both
+rules, and the project writes no check that the sign-off makes. That row can never leave the list,
+so no release can be cut while the specification keeps both requirements.
 
 ## Design notes
 
-- The aux pair runs at 0.75 mA, half the first cut. Its current into the secondary is reflected
-  by the transformer into the primary in phase with the input, which adds about -15 mS to the input
-  admittance at 1.5 mA. At that current S11 was above 0 dB and K went negative, so we traded noise
-  improvement for match and unconditional stability. Both devices are split into 2-finger instances
-  because the kit's RF model adds about 40 ohm of gate resistance per instance.
-- A 2.5 pF series capacitor between rfin and the primary tunes the primary branch. The degeneration
-  coils are 1.5 nH because they also damp the secondary loop, which resonates with the LNA gate
-  capacitance near 1.9 GHz.
-- M3/M4 are 480 um in 12 instances at 2.4 mA each, with Cc 14 pF, Cex 1.5 pF and 3.1 kohm gate
-  bias resistors (about 50 ns at tt). The 8.5 nH load coils need no trim capacitance to centre the
-  tank at 2.48 GHz.
-- The vaux line comes from a replica of one M1 finger over one M2 finger and a small loop that
-  holds the reference leg at the s2 voltage, so M2's current does not follow DIBL with the supply.
-  The aux current stays within 0.7% of 0.75 mA over the corners (bias bench, schematic).
-- Headroom of the stack slow and cold at 1.08 V: s1 sits at 0.45 V and M2 keeps 0.30 V over its
-  saturation voltage at ss_cold (headroom bench with the bias cell, schematic).
+- The primary is fed straight from rfin, and the aux gates take rfin through 7 pF. The pair runs at
+  0.3 mA with M1 at 150 um (gm/Id near 20) and M2 at 20 um (near 10), so that the follower's lower
+  gain into s1 balances the common-source path without a trim. Both are split into instances of a
+  few fingers because the kit's RF model adds about 40 ohm of gate resistance per instance.
+- The pair's current, reflected by the transformer, lowers the input conductance and turns the input
+  toward a capacitance. That limits the current to 0.3 mA by S11 at ff_cold and by K, and it limits
+  the drop against the bare transformer to 0.17 dB (table in `doc/failures.rst`).
+- M3/M4 are 600 um in 15 instances at 2.8 mA a side, behind Cc 25 pF, with Cex 1.4 pF and 1.0 nH
+  degeneration coils. The total gate capacitance sets both S11 and NF, and Cex is the smallest that
+  holds S11 at ff_cold on the extracted core.
+- The vaux line comes from a replica of M1 over one M2 finger and a loop that holds the reference
+  leg at the s2 voltage, so M2's current does not follow DIBL with the supply. The aux current stays
+  within 2.1% of 0.3 mA over the corners (bias bench, schematic).
+- Headroom of the stack slow and cold at 1.08 V: M2 keeps 0.36 V over its saturation voltage at
+  ss_cold (headroom bench with the bias cell, schematic).
+- In the layout, M3/M4 are interdigitated in one row of 30 cells with end dummies, the PMOS mirror
+  legs share a common-centroid array with the reference diode, and M1 and M2 sit under their input
+  capacitors. Substrate ties and wide-line spacing are placed by construction.
+
+## Noise
+
+A grouped `.noise` breakdown at 2.44 GHz on the extracted core (dev run of the noise bench with every
+contribution printed, 2026-12-24) gives these parts of F - 1:
+
+| Group | tt | ss_hot |
+|---|---|---|
+| M3/M4 | 0.587 | 1.015 |
+| transformer | 0.425 | 0.723 |
+| mixer load | 0.244 | 0.393 |
+| M5/M6 | 0.186 | 0.334 |
+| aux pair | 0.153 | 0.187 |
+| degeneration coils | 0.142 | 0.241 |
+| core resistors and capacitors | 0.096 | 0.118 |
+| load coils | 0.070 | 0.158 |
+| all (NF) | 1.416 (3.83 dB) | 2.354 (5.26 dB) |
+
+Temperature alone (378 K against 300 K) would take F - 1 to 1.78, or 4.43 dB, so 0.83 dB of the
+1.43 dB spread comes from elsewhere. Most of it is the input pair's gm, which falls at a fixed current
+at ss and 105 C (+0.27 over temperature), and the metal's tc1, which raises the transformer's and
+coils' resistance by 30% (+0.19 in the transformer, +0.13 in the coils). The lower gain at ss_hot
+raises the mixer's and the cascodes' share (+0.19).
 
 ## Mixer load
 
@@ -100,13 +148,15 @@ holds the derivation, and `python/snapbalun/mixer.py` the formulas.
 ## Tools and commands
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy,
-scikit-rf and pytest, and the sign-off command `signoff`, which runs the benches at every corner
-and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that all that fails is listed in `signoff/pending`.
+scikit-rf and pytest, KLayout's Python module (`$PYTHON_EXE`), and the sign-off command `signoff`,
+which runs the benches at every corner and holds each figure to its limit. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails is listed in
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole-circuit benches at the typical corner and prints their figures |
-| `make test` | runs the Python tests, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
+| `make` | installs the Python packages if missing, draws and extracts the core, runs every bench of `signoff/snapbalun.toml` at the typical corner, prints their figures and then the rows that miss |
+| `make test` | the same set-up, the Python tests, `signoff/pending`, and `signoff run` on each configuration in `signoff/` |
+| `make crossings` | the block and whole-circuit benches at the crossing corners outside CI (`doc/crossings.rst`) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
