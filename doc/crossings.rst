@@ -69,7 +69,7 @@ and 4.3 for the transformer.
 Results
 -------
 
-Schematic figures from one run on 2026-12-24 of the design at commit ee82ebb, made with::
+Figures from one run on 2026-12-24 of the design at the commit that carries this note, made with::
 
    make crossings
 
@@ -77,10 +77,11 @@ which calls crossings/run.sh. The script runs each bench at each corner in turn 
 
    signoff sim crossings/crossings.toml BENCH --corner CORNER --out build/crossings/runs/CORNER/BENCH -j 1
 
-and gathers what the runs print in build/crossings/figures.txt. The bias bench ran last, from
-tb/bias.spice as it stood in the working tree, which was being rewritten at the time. Limits are
-those of the rows in signoff/snapbalun.toml and signoff/snapbalun.limits.toml. Rows that the
-configuration holds at tt only are printed with no verdict, for the effect of the metal spread.
+and gathers what the runs print in build/crossings/figures.txt, from which the table was typed. The
+ac, noise and sp benches place the extracted core with its fingers regrouped, as in CI. The block
+benches (xfmr_ka, coil_ka, aux, headroom, lna, bias) run the schematic cells. Limits are those of the
+rows in signoff/snapbalun.toml and signoff/snapbalun.limits.toml. Rows that the configuration holds at
+tt only are printed with no verdict, for the effect of the metal spread.
 
 .. list-table::
    :header-rows: 1
@@ -117,165 +118,158 @@ configuration holds at tt only are printed with no verdict, for the effect of th
    * - aux
      - ``split_error_db``
      - at most 0.05
-     - 1.7e-05 met
-     - 2.2e-05 met
-     - 6.8e-06 met
-     - 7.3e-06 met
+     - 1.6e-04 met
+     - 1.9e-04 met
+     - 7.1e-05 met
+     - 7.4e-05 met
    * - aux
      - ``boost_db``
      - at least 2.5
-     - 1.02 missed
-     - 0.96 missed
-     - 1.00 missed
-     - 1.08 missed
+     - 0.78 missed
+     - 0.73 missed
+     - 0.79 missed
+     - 0.84 missed
    * - aux
      - ``nf_hb_db``
      - at most 1.5
-     - 2.05 missed
-     - 1.08 met
-     - 1.08 met
-     - 2.34 missed
+     - 2.07 missed
+     - 1.05 met
+     - 1.04 met
+     - 2.38 missed
    * - aux
      - ``phi_max_deg``
      - at most 15
-     - 57.8 missed
-     - 71.9 missed
-     - 71.7 missed
-     - 49.4 missed
+     - 58.5 missed
+     - 72.5 missed
+     - 72.4 missed
+     - 50.2 missed
    * - headroom
      - ``m2_margin_v``
      - at least 0.05
-     - 0.476 met
-     - 0.338 met
-     - 0.655 met
-     - 0.384 met
+     - 0.501 met
+     - 0.364 met
+     - 0.680 met
+     - 0.411 met
    * - headroom
      - ``m1_margin_v``
      - at least 0.05
-     - 0.238 met
-     - 0.473 met
-     - 0.384 met
-     - 0.350 met
+     - 0.227 met
+     - 0.465 met
+     - 0.375 met
+     - 0.338 met
    * - lna
      - ``gain_min_db``
      - at least 19
-     - 18.38 missed
-     - 19.77 met
-     - 20.50 met
-     - 17.30 missed
+     - 17.84 missed
+     - 19.16 met
+     - 19.96 met
+     - 16.73 missed
    * - lna
      - ``nf_max_db``
      - none
-     - 3.69 no row
-     - 2.18 no row
-     - 2.42 no row
-     - 4.09 no row
+     - 3.81 no row
+     - 2.25 no row
+     - 2.50 no row
+     - 4.26 no row
    * - ac
      - ``gain_min_db``
      - at least 11
-     - 18.20 met
-     - 21.45 met
-     - 20.82 met
-     - 16.40 met
+     - 17.66 met
+     - 20.70 met
+     - 20.43 met
+     - 15.78 met
    * - ac
      - ``imbalance_max_db``
      - at most 1.0
-     - 0.077 met
-     - 0.052 met
+     - 0.094 met
      - 0.082 met
-     - 0.177 met
+     - 0.035 met
+     - 0.181 met
    * - ac
      - ``phase_err_max_deg``
      - at most 5, stretch
-     - 5.17 missed, stretch
-     - 5.01 missed, stretch
-     - 5.32 missed, stretch
-     - 5.15 missed, stretch
+     - 5.61 missed, stretch
+     - 5.39 missed, stretch
+     - 5.53 missed, stretch
+     - 5.59 missed, stretch
    * - noise
      - ``nf_max_db``
      - at most 5.5
-     - 4.75 met
-     - 2.58 met
-     - 2.79 met
-     - 5.47 met
+     - 5.08 met
+     - 2.74 met
+     - 2.94 met
+     - 5.88 missed
    * - sp
      - ``s11_max_db``
      - at most -7
-     - -9.06 met
-     - -7.42 met
-     - -10.14 met
-     - -9.73 met
+     - -9.13 met
+     - -7.40 met
+     - -9.48 met
+     - -9.71 met
    * - sp
      - ``k_min``
      - above 1
-     - 10.07 met
-     - 6.67 met
-     - 7.10 met
-     - 13.19 met
+     - 10.39 met
+     - 9.71 met
+     - 8.24 met
+     - 13.44 met
    * - sp
      - ``delta_max``
      - below 1
-     - 0.592 met
-     - 0.700 met
-     - 0.702 met
-     - 0.629 met
+     - 0.729 met
+     - 0.719 met
+     - 0.801 met
+     - 0.749 met
    * - bias
      - ``i_aux_ma``
-     - 0.7275 to 0.7725
-     - 0.397 missed
-     - 0.394 missed
-     - 0.399 missed
-     - 0.392 missed
+     - 0.291 to 0.309
+     - 0.3011 met
+     - 0.2949 met
+     - 0.2997 met
+     - 0.2938 met
    * - bias
      - ``i_lna_ma``
-     - 2.28 to 2.52
-     - 2.93 missed
-     - 2.71 missed
-     - 2.99 missed
-     - 2.64 missed
+     - 2.6 to 2.95
+     - 2.8702 met
+     - 2.6757 met
+     - 2.9515 missed
+     - 2.5767 missed
    * - bias
      - ``i_pd_ua``
      - at most 1.0
-     - 1.97 missed
+     - 2.01 missed
      - 0.000142 met
-     - 0.00704 met
-     - 0.0811 met
+     - 0.00707 met
+     - 0.0835 met
    * - bias
      - ``settle_ns``
      - at most 1000
-     - 830.0 met
-     - 1192.9 missed
-     - 999.7 met
-     - 1434.9 missed
+     - 504 met
+     - 425 met
+     - 584 met
+     - 565 met
 
 Whole circuit
 -------------
 
-Gain, imbalance, NF, S11, K and delta hold at all four crossings. Two margins are thin. NF reads
-5.47 dB at ss_hot_metal against 5.5 dB, and S11 reads -7.42 dB at ss_cold_bcs against -7 dB. The
-phase error, a stretch row, reads 5.0 to 5.3 degrees against 5 and is missed at every crossing.
+Gain, imbalance, S11, K and delta hold at all four crossings. NF holds at three of them and is missed
+at ss_hot_metal, 5.88 dB against 5.5 dB. There the windings and coils have Q 4.3 to 4.7 (30% more
+sheet resistance and the tc1 rise at 105 C), against Q 8 in the specification. The design can't
+recover 0.4 dB of noise within the power row, so the case is listed in signoff/pending with its figure.
+S11 reads -7.40 dB at ss_cold_bcs, a margin of 0.4 dB. The phase error, a stretch row, reads 5.4 to
+5.6 degrees against 5 and is missed at every crossing, as at the CI corners.
 
 Missed block rows
 -----------------
 
-None of these has been mended. Each stands as printed above. The figures quoted for the CI corners
-come from ``signoff sim signoff/snapbalun.toml BENCH --corner tt,ss_hot`` on the same day (the bias
-bench at tt only).
-
-- aux_boost (1.0 dB against 2.5) and aux_phase (49 to 72 degrees against 15) are missed at every
-  crossing. They miss at the CI corners as well, 1.01 dB and 64.8 degrees at tt and 0.94 dB and
-  57.7 degrees at ss_hot, so the crossings do not cause them.
-- aux_noise reads 2.05 dB at ff_hot and 2.34 dB at ss_hot_metal against 1.5 dB. It is met at the
-  two cold crossings (1.08 dB). The same bench gave 1.51 dB at tt and 2.02 dB at ss_hot.
-- lna_gain reads 18.38 dB at ff_hot and 17.30 dB at ss_hot_metal against 19 dB. The same bench gave
-  18.11 dB at ss_hot.
-- bias_aux_current reads 0.39 to 0.40 mA against 0.7275 to 0.7725 mA, and bias_lna_current 2.64 to
-  2.99 mA against 2.28 to 2.52 mA, at every crossing. The same bench gave 0.396 mA and 2.82 mA at tt,
-  and the headroom bench reads the same 0.39 to 0.40 mA in the pair. The rows' currents
-  and the design's disagree at every corner, not at the crossings alone.
-- powerdown_current reads 1.97 uA at ff_hot against 1.0 uA. Fast devices at 105 C leak the most.
-- bias_settle reads 1193 ns at ss_cold_bcs and 1435 ns at ss_hot_metal against 1000 ns, and meets
-  by 0.3 ns at ff_cold_wcs (999.7 ns). The same bench gave 932 ns at tt.
+- aux_boost, aux_noise, aux_phase and lna_gain miss at the CI corners too and are listed in
+  signoff/pending there. The crossings add aux_noise at ff_hot (2.07 dB) and lna_gain at ff_hot and
+  ss_hot_metal (17.84 and 16.73 dB).
+- bias_lna_current reads 2.95 mA at ff_cold_wcs (0.002 mA over) and 2.58 mA at ss_hot_metal (0.02 mA
+  under) against 2.6 to 2.95 mA. The vlna replica does not track M3's drain voltage exactly at the
+  supply ends. Listed in signoff/pending.
+- powerdown_current reads 2.0 uA at ff_hot against 1.0 uA. Fast devices at 105 C leak the most, and the
+  CI corners read at most 0.08 uA. Listed in signoff/pending.
 
 The aux and lna benches keep their tt stand-ins (the LNA input of 26.5 - j43.5 ohm, and the
 balun's output impedance of 51.2 + j39.7 ohm) at every corner, as they do in CI.
