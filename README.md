@@ -109,6 +109,10 @@ so no release can be cut while the specification keeps both requirements.
 - In the layout, M3/M4 are interdigitated in one row of 30 cells with end dummies, the PMOS mirror
   legs share a common-centroid array with the reference diode, and M1 and M2 sit under their input
   capacitors. Substrate ties and wide-line spacing are placed by construction.
+- M5/M6 do not share M3/M4's drain diffusion. The kit's nmos PCell puts the same terminal on both end
+  strips, so sharing would turn the end strips of every M3 cell into drains, 15 more drain strips a
+  side against the 2 saved. The extraction puts 87 fF between each cascode node and its source coil
+  node, and the cascodes hold 7.7% of the noise at tt.
 
 ## Noise
 
