@@ -133,8 +133,9 @@ Common-mode coil raises the imbalance
 Joining the degeneration coils at a node returned to gnd through a third coil was tried for common-mode
 rejection. In the dev sweeps a 1 nH return raised the imbalance at tt from 0.02 to 0.34 dB with M2 at
 20 um, and the search drove the coil to its least value. The sources return to gnd through their own
-coils, and balance comes from the gm ratio of M1 (gm/Id near 19) and M2 (near 10): the ``ac`` bench reads
-at most 0.13 dB over the corners and 0.28 dB over 20 mismatch samples.
+coils, and balance comes from the gm ratio of M1 (gm/Id near 20) and M2 (near 11). On the extracted core
+the ``ac`` bench reads at most 0.11 dB over the corners and 0.21 dB over 20 mismatch samples
+(``signoff run``, 2026-12-24).
 
 Larger aux current breaks stability
 -----------------------------------

@@ -15,8 +15,8 @@ XMP gt off vdd vdd sg13_lv_pmos w=2u l=0.13u  ; cuts Rg when off
 XMN g1 off gnd gnd sg13_lv_nmos w=1u l=0.13u  ; pulls M1 gate low when off
 
 * COMMON SOURCE
-* M2 runs four times M1's density so that its smaller gm/Id balances the follower's
-* lower gain into s1. A wider M2 unbalances the outputs and adds capacitance at rfin.
+* M2 runs at 7.5 times M1's current density so that its smaller gm/Id (near 11) balances the
+* follower's lower gain into s1. A wider M2 unbalances the outputs and adds capacitance at rfin.
 XM2a s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1  ; 20 um in all, 0.3 mA
 XM2b s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 XM2c s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1

@@ -92,7 +92,7 @@ so no release can be cut while the specification keeps both requirements.
 ## Design notes
 
 - The primary is fed straight from rfin, and the aux gates take rfin through 7 pF. The pair runs at
-  0.3 mA with M1 at 150 um (gm/Id near 20) and M2 at 20 um (near 10), so that the follower's lower
+  0.3 mA with M1 at 150 um (gm/Id near 20) and M2 at 20 um (near 11), so that the follower's lower
   gain into s1 balances the common-source path without a trim. Both are split into instances of a
   few fingers because the kit's RF model adds about 40 ohm of gate resistance per instance.
 - The pair's current, reflected by the transformer, lowers the input conductance and turns the input
