@@ -115,7 +115,7 @@ names the bench or run that now covers it.
        secondary with 43.9 mS at -59.4 degrees. A 4 pF series capacitor at the primary
        brought phi to 5 degrees at tt on the LNA-input stand-in. The capacitor was later
        retuned to 2.5 pF for match and stability. With the primary now fed straight,
-       phi is 64 degrees at tt, because the secondary loop sets it (``failures.rst``).
+       phi is 65 degrees at tt, because the secondary loop sets it (``failures.rst``).
      - ``aux`` block bench, row ``aux_phase`` (listed in ``signoff/pending``)
    * - S3
      - The known answer 10 log(1 + T/290) above the pad's loss is wrong away

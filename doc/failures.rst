@@ -47,7 +47,7 @@ The aux and transformer paths do not align
 ------------------------------------------
 
 The plan expected the two paths to add in phase once the primary is fed straight. The aux bench
-reads 64 degrees between them at tt (``aux`` bench, 2026-12-24). A transformer with load Z_L on the
+reads 65 degrees between them at tt (``aux`` bench, 2026-12-24). A transformer with load Z_L on the
 secondary and aux current g v(rfin) injected across it gives Z_in = Z_bare / (1 - X), with
 X = g j w M Z_L / (Z_L + Z_22). The phase of X, and of the aux path against the transformer's, is
 set by the secondary loop alone; the feed of the primary does not enter it. X is real only when the
