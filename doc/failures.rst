@@ -260,3 +260,14 @@ than 5 minutes in a dev run. The truncation-error check on the RF model's non-qu
 the time step to about 0.1 ps. With chgtol=1e-12 in the configuration's options the same 0.3 us ran in
 3 s, and the whole wakeup bench reads 603 ns. The start-up bench met the same stall and gave the same
 figures at tt and ff_cold with and without the option.
+
+Noise-figure targets missed on the schematic
+--------------------------------------------
+
+Before the core was drawn the targets were 3.6 dB at tt and 5.0 dB at ss_hot on the schematic, to keep
+0.5 dB for extraction. The first redesign met them (3.63 and 4.97 dB). The lower gate-bias resistors for
+the wake-up and the lower pair current for S11 on the extraction then cost about 0.15 dB, and the final
+schematic reads 3.78 and 5.16 dB (dev runs of the ``noise`` bench on the schematic core with its former
+wire-load estimates, 2026-12-24). Extraction added 0.10 dB at tt and 0.16 dB at ss_hot, so the extracted
+core reads 3.88 and 5.32 dB against the 5.5 dB limit. S11 on the same schematic runs is -8.85 dB at
+ff_cold, inside the -8 dB target, and -7.62 dB on the extracted core.
