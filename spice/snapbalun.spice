@@ -2,9 +2,13 @@
 
 .subckt snapbalun rfin outp outn iref pd vdd gnd
 Xcore rfin s1 s2 outp outn srcp srcn iref pd vdd gnd core
-Xbalun rfin gnd s1 s2 xfmr
+Xpassives rfin s1 s2 outp outn srcp srcn vdd gnd passives
+.ends snapbalun
 
-* COILS
+* TRANSFORMER, COILS AND FEEDS
+* Kept apart from the core so that the bare reference in tb/bare.spice places the same parts.
+.subckt passives rfin s1 s2 outp outn srcp srcn vdd gnd
+Xbalun rfin gnd s1 s2 xfmr
 Xls_p srcp gnd gnd coil l={l_degeneration}
 Xls_n srcn gnd gnd coil l={l_degeneration}
 Xload_p outp vdd gnd coil l={l_load}
@@ -19,4 +23,4 @@ Xwire_srcp srcp gnd cparasitic c=30f
 Xwire_srcn srcn gnd cparasitic c=30f
 Xwire_outp outp gnd cparasitic c=40f
 Xwire_outn outn gnd cparasitic c=40f
-.ends snapbalun
+.ends passives

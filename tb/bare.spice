@@ -26,23 +26,12 @@ Xfront rfin s1 s2 outp outn srcp srcn vlna vcas off vdd gnd front
 .ends bare
 
 * SHARED PARTS
-* transformer, coils and the estimated wire loads of the core and its feeds
+* the top level's transformer, coils and feeds, and the core's wire-load estimates
 .subckt front rfin s1 s2 outp outn srcp srcn vlna vcas off vdd gnd
-Xbalun rfin gnd s1 s2 xfmr
-Xls_p srcp gnd gnd coil l={l_degeneration}
-Xls_n srcn gnd gnd coil l={l_degeneration}
-Xload_p outp vdd gnd coil l={l_load}
-Xload_n outn vdd gnd coil l={l_load}
+Xpassives rfin s1 s2 outp outn srcp srcn vdd gnd passives
 Xwire_vlna vlna gnd cparasitic c=25f
 Xwire_vcas vcas gnd cparasitic c=25f
 Xwire_off off gnd cparasitic c=10f
-Xwire_rfin rfin gnd cparasitic c=40f
-Xwire_s1 s1 gnd cparasitic c=40f
-Xwire_s2 s2 gnd cparasitic c=40f
-Xwire_srcp srcp gnd cparasitic c=30f
-Xwire_srcn srcn gnd cparasitic c=30f
-Xwire_outp outp gnd cparasitic c=40f
-Xwire_outn outn gnd cparasitic c=40f
 .ends front
 
 Vdd vdd 0 {vdd}

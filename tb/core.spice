@@ -11,9 +11,10 @@ Iref vdd iref 50u
 Vpd pdrive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Rpd pdrive pd 100
 
-* The run starts powered down and releases pd, because a transient started from the powered-up
-* operating point of the extracted core crawled (RF fingers run the NQS model). The wake-up row
-* holds every bias within 1% by 1 us, so the current is read after that.
+* The run starts powered down and releases pd, because a transient started from the
+* powered-up operating point of the per-finger extracted core crawled (the RF devices run
+* the NQS model). The wake-up row holds every bias within 1% by 1 us, so the current is
+* read after that.
 .control
 save vdd#branch
 tran 1n 1.12u 0 2n

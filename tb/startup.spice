@@ -21,16 +21,16 @@ Xmixer outp outn vdd 0 mixer_load
 * STEADY STATE
 * The secondary carries the aux current from M1's source to M2's drain, and it stays a
 * lumped model outside the core, so the probe survives extraction.
-save vdd l.xdut.xbalun.ls#branch xdut.xcore.vaux xdut.xcore.xbias_drep xdut.xcore.xbias_srep
+save vdd l.xdut.xpassives.xbalun.ls#branch xdut.xcore.vaux xdut.xcore.xbias_drep xdut.xcore.xbias_srep
 op
-let aux_op_ma = l.xdut.xbalun.ls#branch * 1e3
+let aux_op_ma = l.xdut.xpassives.xbalun.ls#branch * 1e3
 let vaux_op_v = v(xdut.xcore.vaux)
 echo "aux_op_ma = $&aux_op_ma"
 echo "vaux_op_v = $&vaux_op_v"
 
 * RAMP
 tran 1n $&stop 0 2n uic
-let aux = l.xdut.xbalun.ls#branch * 1e3
+let aux = l.xdut.xpassives.xbalun.ls#branch * 1e3
 let n = length(time) - 1
 let aux_end_ma = aux[n]
 let vaux_end_v = v(xdut.xcore.vaux)[n]
