@@ -3,7 +3,7 @@ PYTEST := env PYTHONPATH=python python3 -m pytest -q
 WHOLE_BENCHES := ac noise sp tran wakeup startup
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/snapbalun.toml)
 
-.PHONY: all typical python-deps check-python test signoff pending extracted-check
+.PHONY: all typical python-deps check-python test signoff pending extracted-check datasheet
 
 all: build/extracted/core_grouped.spice typical
 
@@ -27,10 +27,26 @@ typical: python-deps
 	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed"; exit 1; fi
 
 python-deps:
-	@python3 -c 'import numpy, skrf, pytest' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest
+	@python3 -c 'import numpy, skrf, pytest, matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest matplotlib
 
 check-python: python-deps
 	$(PYTEST)
+
+MODEL_TB := model/snapbalun.sv model/tb_snapbalun.sv
+
+.PHONY: model-test
+
+model-test: build/model/tb_snapbalun.vvp build/model/verilator/Vtb_snapbalun
+	vvp -n build/model/tb_snapbalun.vvp
+	build/model/verilator/Vtb_snapbalun
+
+build/model/tb_snapbalun.vvp: $(MODEL_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tb_snapbalun -o $@ $^
+
+build/model/verilator/Vtb_snapbalun: $(MODEL_TB)
+	@mkdir -p $(@D)
+	verilator --binary -j 2 --Mdir $(@D) --top-module tb_snapbalun $^
 
 pending:
 	@echo "signoff/pending:"
@@ -53,7 +69,13 @@ extracted-check:
 	done; \
 	echo "extracted core placed in every run of: $(WHOLE_BENCHES)"
 
-test: build/extracted/core_grouped.spice check-python signoff
+test: build/extracted/core_grouped.spice check-python model-test signoff
+
+# The curves come from a fresh sign-off run of the models configuration and the model bench in it.
+datasheet: build/extracted/core_grouped.spice python-deps
+	signoff run signoff/snapbalun.toml
+	env PYTHONPATH=python python3 -m snapbalun.datasheet build/signoff/snapbalun --out doc
+	$(or $(PYTHON_EXE),python3) layout/plot.py
 
 .PHONY: crossings
 crossings:

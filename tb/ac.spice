@@ -14,6 +14,7 @@ Rpd pdrive pd 100
 .control
 ac lin 18 2.4g 2.4835g
 let gain = vdb(outp, outn)
+wrdata ac.dat gain
 let imbalance = abs(vdb(outp) - vdb(outn))
 let phase_error = abs(180 - abs(cph(v(outp) / v(outn))) * 180 / pi)
 let gain_min = vecmin(gain)
