@@ -75,6 +75,7 @@ test: build/extracted/core_grouped.spice check-python model-test signoff
 datasheet: build/extracted/core_grouped.spice python-deps
 	signoff run signoff/snapbalun.toml
 	env PYTHONPATH=python python3 -m snapbalun.datasheet build/signoff/snapbalun --out doc
+	env PYTHONPATH=python python3 -m snapbalun.datasheet build/signoff/snapbalun --out doc --tables
 	$(or $(PYTHON_EXE),python3) layout/plot.py
 
 .PHONY: crossings

@@ -52,7 +52,8 @@ names the bench or run that now covers it.
      - serious
      - Split the drive, not the circuit. A + B is held to the whole circuit
        within 0.05 dB.
-     - ``aux`` block bench (``split_error_db``); the model bench is not built yet
+     - ``aux`` block bench (``split_error_db``) and ``model`` bench (row model_split,
+       0 dB to four decimals at every corner)
    * - R6
      - The LNA gate node settles with Rbias (Cc + Cgs + Cex), and 7 tau at
        ss_cold with wcs resistors took 1.03 to 1.4 us.
@@ -94,7 +95,8 @@ names the bench or run that now covers it.
      - minor
      - CI keeps the specification's Q of 8. The spread is run once at ss_hot
        with 30% more coil resistance.
-     - crossing run, not made yet (listed in ``signoff/pending``)
+     - ``make crossings``, ss_hot_metal: NF 5.88 dB, listed in ``signoff/pending``
+       (``doc/crossings.rst``)
    * - S1
      - The mixer load of 2 kohm and 150 fF is only the baseband term. The
        harmonic shunt of a 4-phase passive mixer, 1 / sum 1/(n^2 (Z(n fLO) + Rsw)),
@@ -176,9 +178,13 @@ that gave it.
      - A model whose parameters come from a split drive of the whole circuit
        equals the circuit by superposition.
      - serious
-     - The model's parameters will come from block runs referred to the EMF. The model
-       is not built yet and is listed in ``signoff/pending``.
-     - model bench (not built)
+     - Fixed. The ``model`` bench takes the parameters from separate runs of the balun
+       into the LNA's input impedance and of the LNA from the balun's output impedance,
+       each a block split from the extracted core, with every gain referred to the EMF.
+       The gain error is at most 0.015 dB. The coupling fault moves A_XF from 0.61 to
+       0.42 at tt and fails model_nf. No split drive of the whole circuit is run,
+       because the extracted core has no tap pin.
+     - ``model`` bench, rows model_agreement, model_split and model_nf
    * - V5
      - Raising the LNA's gm by 25 to 50% at fixed density costs 8.5 to 9.9 mW with
        a 1 mA pair.

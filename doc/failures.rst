@@ -271,3 +271,122 @@ schematic reads 3.78 and 5.16 dB (dev runs of the ``noise`` bench on the schemat
 wire-load estimates, 2026-12-24). Extraction added 0.10 dB at tt and 0.16 dB at ss_hot, so the extracted
 core reads 3.88 and 5.32 dB against the 5.5 dB limit. S11 on the same schematic runs is -8.85 dB at
 ff_cold, inside the -8 dB target, and -7.62 dB on the extracted core.
+
+LNA bench biased below the core's current
+-----------------------------------------
+
+The ``lna`` bench biased the LNA from its own ideal reference and a diode of one M3 finger, kept from
+the first cut, and so ran M3/M4 at 2.24 mA a side where the core's bias cell sets 2.8 mA. It read
+lna_gain 18.78 dB at tt and 17.57 dB at ss_hot. The bench now places the bias cell itself, as the
+model bench does, and reads 19.66 dB at tt and 18.19 dB at ss_hot (``signoff sim``, 2026-12-24). The
+row stays short at ss_hot (attempts below).
+
+Attempts on lna_gain
+--------------------
+
+- Attempt 1, the first circuit (commit 5fd6cd9): M3/M4 at 480 um behind 14 pF, with Cex 1.5 pF and
+  1.5 nH degeneration. Its bench read 20.88 dB at tt and 19.77 dB at ss_hot, met, while the whole
+  front end read S11 of -5.7 dB at tt.
+- Attempt 2, the resized front end (commit ee82ebb): M3/M4 at 600 um behind 25 pF, with Cex 1.4 pF and
+  0.8 nH, set for S11 and NF of the whole front end. The bench read 18.11 dB at ss_hot.
+- Attempt 3, on the final design (dev runs of the ``lna`` bench on the schematic, 2026-12-24). The load
+  coils from 7.0 to 8.5 nH give at most 18.24 dB at ss_hot (8.0 nH, where tt falls to 19.02 dB). More
+  current through a smaller M3rep does reach the row, but not with S11 held:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - M3rep
+       - LNA current at tt, both sides (mA)
+       - lna_gain at ss_hot (dB)
+       - lna_gain at tt (dB)
+       - S11 at ff_cold, schematic (dB)
+       - NF at ss_hot, schematic (dB)
+     * - 40 um (final)
+       - 5.55
+       - 18.19
+       - 19.66
+       - -8.85
+       - 5.16
+     * - 35 um
+       - 6.20
+       - 18.62
+       - 20.08
+       -
+       -
+     * - 30 um
+       - 7.04
+       - 19.09
+       - 20.55
+       - -7.85
+       - 4.86
+
+  The extraction costs about 1.2 dB of S11 at ff_cold, so the 30 um replica would read about -6.6 dB
+  there against the s11 limit of -7 dB, and the front end's power would rise to about 9.4 mW at tt.
+  The current stays at 2.8 mA a side, and lna_gain stays listed at 18.19 dB.
+
+Attempts on the aux rows
+------------------------
+
+aux_boost, aux_noise and aux_phase are read on the ``aux`` bench, the balun alone into a stand-in of
+the LNA's input. The three designs give, worst over tt, ss_cold and ss_hot (``signoff sim`` of the
+``aux`` bench at each commit, and dev runs with the bench's reference current scaled for the final
+design, 2026-12-24; ff_cold was not run in these sweeps, and the sign-off run finds no row's worst
+figure there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Pair current (mA)
+     - aux_boost, least (dB)
+     - aux_noise, worst (dB)
+     - aux_phase, worst (deg)
+   * - attempt 1, first circuit (5fd6cd9)
+     - 0.78
+     - 0.60 (ss_cold)
+     - 2.18 (ss_hot)
+     - 42.0 (tt)
+   * - attempt 2, primary fed straight (ee82ebb)
+     - 0.43
+     - 0.90 (ss_cold)
+     - 2.02 (ss_hot)
+     - 71.8 (ss_cold)
+   * - attempt 3, final design
+     - 0.1
+     - 0.24 (ss_cold)
+     - 2.00 (ss_hot)
+     - 77.4 (ss_cold)
+   * -
+     - 0.3 (final)
+     - 0.70 (ss_cold)
+     - 2.03 (ss_hot)
+     - 72.5 (ss_cold)
+   * -
+     - 0.6
+     - 1.18 (ss_cold)
+     - 2.13 (ss_hot)
+     - 71.2 (ss_cold)
+   * -
+     - 1.0
+     - 1.66 (ss_hot)
+     - 2.26 (ss_hot)
+     - 70.9 (ss_cold)
+
+No current gives the 2.5 dB boost, and the boost and the noise move against each other: the noise
+row holds at tt only up to 0.3 mA (1.49 dB) and never at ss_hot, where the metal's tc1 raises the
+transformer's own loss. The phase is set by the secondary loop (section above) and barely moves with
+the current. The three rows stay listed with their figures at 0.3 mA.
+
+Model bench on schematic blocks
+-------------------------------
+
+The first model bench took its blocks from the schematic cells, with the core's pin capacitance read
+from the extraction. Against the whole circuit on the extracted core it read gain_error_db of 0.43 dB
+at tt, 0.48 at ss_hot, 0.65 at ss_cold and 0.28 at ff_cold, so ss_cold missed the 0.5 dB limit. Nearly
+all of it was in the balun: its output into the LNA stand-in sat 0.38 to 0.56 dB below the whole
+circuit's s1 - s2, while the same bench on the schematic core agreed within 0.003 dB. The capacitance
+of the core's inner nets (M1's and M2's gates, the LNA's gates and the cascode nodes) was missing
+from the blocks. The bench now splits the extracted core into its aux pair, LNA and bias by the
+nets that each owns, with rfin's wiring in the aux pair and the LNA's pins in the LNA, and runs the
+blocks from that split. It reads at most 0.015 dB (section "Model" of ``doc/datasheet.rst``).

@@ -18,10 +18,11 @@ Rsn sn s2 25.6 noisy=0
 Lsn s2 inn 1.29n
 
 * BIAS
-Ilna vdd vlna dc 25u
-XMbl vlna vlna 0 0 sg13_lv_nmos w=5u l=0.13u ng=1  ; 1:120 replica of M3
-Icas vdd vcas dc 100u
-XMbc vcas vcas 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1  ; Vgs(M5) + 0.3 V
+* The core's own bias cell, so that the LNA runs at the current that its replica sets
+Iref vdd iref dc 50u
+Vpd pdrive 0 0
+Rpd pdrive pd 100
+Xbias iref pd vaux vaux vlna vcas off vdd 0 bias
 
 * LNA, COILS AND LOAD
 Xdut inp inn outp outn srcp srcn vlna vcas vddl 0 lna

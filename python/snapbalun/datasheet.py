@@ -222,59 +222,122 @@ def save(figure, path):
     print(f"{path}: {os.path.getsize(path) // 1024} kB", file=sys.stderr)
 
 
-# TABLE
-def limits(config):
-    """Each row's min and max, from a configuration and the files it includes."""
+# RESULTS TABLE
+WHOLE_CIRCUIT = {"ac", "noise", "sp", "tran", "wakeup", "startup"}
+
+
+def rows(config):
+    """Each row's settings, from a configuration and the files it includes."""
     try:
         with open(config, "rb") as source:
             settings = tomllib.load(source)
     except OSError as error:
         raise wrdata.ReadError(f"{config}: {error}") from error
-    bounds = {row["name"]: (row.get("min"), row.get("max")) for row in settings.get("spec", [])}
+    found = {row["name"]: row for row in settings.get("spec", [])}
     included = settings.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        bounds.update(limits(name))
-    return bounds
+        found.update(rows(name))
+    return found
 
 
-def margin(value, bounds):
-    low, high = bounds
+def margin(value, row):
+    low, high = row.get("min"), row.get("max")
     if low is None and high is None:
-        raise ValueError("a row has neither min nor max")
+        raise ValueError(f"row {row['name']} has neither min nor max")
     return min(value - low if low is not None else np.inf, high - value if high is not None else np.inf)
 
 
-def worst_by_corner(values_csv, bounds):
-    """Row name to unit and {corner: worst value}, mismatch samples folded into their corner."""
+def worst_of(values_csv, settings):
+    """Row name to (unit, value, where) at the least margin, mismatch samples included."""
     worst = {}
     with open(values_csv, newline="") as source:
         for record in csv.DictReader(source):
-            if record["value"] == "":
-                continue
-            if record["row"] not in bounds:
+            if record["row"] not in settings:
                 raise KeyError(f"{values_csv}: row {record['row']} is in no configuration")
+            if record["value"] == "":
+                raise ValueError(f"{values_csv}: row {record['row']} has no value at {record['where']}")
             value = float(record["value"])
-            corner = record["where"].split()[0]
-            unit, by_corner = worst.setdefault(record["row"], (record["unit"], {}))
-            held = by_corner.get(corner)
-            if held is None or margin(value, bounds[record["row"]]) < margin(held, bounds[record["row"]]):
-                by_corner[corner] = value
+            held = worst.get(record["row"])
+            if held is None or margin(value, settings[record["row"]]) < margin(held[1], settings[record["row"]]):
+                worst[record["row"]] = (record["unit"], value, record["where"])
     return worst
 
 
-def table(worst, style):
-    corners = CORNERS + sorted({c for _, by_corner in worst.values() for c in by_corner} - set(CORNERS))
-    header = ["Row"] + corners + ["Unit"]
-    body = [[row] + [f"{by_corner[c] + 0.0:.4g}" if c in by_corner else "" for c in corners] + [unit]
-            for row, (unit, by_corner) in worst.items()]
-    if style == "md":
-        lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-        return lines + ["| " + " | ".join(cells) + " |" for cells in body]
+def netlist(row):
+    bench = row["figure"].split(".")[0]
+    if bench in WHOLE_CIRCUIT:
+        return "extracted core"
+    if bench == "model":
+        return "model and blocks of the extracted core"
+    return "schematic"
+
+
+def limit_text(row, unit):
+    unit = f" {unit}" if unit else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def results(values_csv, settings):
+    worst = worst_of(values_csv, settings)
+    header = ["Row", "Limit", "Worst", "Where", "Margin", "Netlist", "Status"]
+    body = []
+    for name, (unit, value, where) in worst.items():
+        row = settings[name]
+        slack = margin(value, row)
+        status = "met" if slack >= 0 else "not met"
+        if row.get("stretch"):
+            status = f"stretch, {status}"
+        body.append([name, limit_text(row, unit), f"{value + 0.0:.4g}", where, f"{slack + 0.0:.3g}",
+                     netlist(row), status])
     widths = [max(len(cells[i]) for cells in [header] + body) for i in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     lines = [" ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
              for cells in [header] + body]
     return [rule, lines[0], rule] + lines[1:] + [rule]
+
+
+MODEL_FIGURES = [
+    ("a_xf", "A_XF, transformer path (V/V)"),
+    ("a", "a, aux over transformer path"),
+    ("phi_deg", "phi (deg)"),
+    ("g_hb_available_db", "G_HB, available (dB)"),
+    ("nf_hb_db", "NF_HB (dB)"),
+    ("g_lna_db", "G_LNA, s1 - s2 to output (dB)"),
+    ("nf_lna_db", "NF_LNA (dB)"),
+    ("iip3_dbm", "IIP3 (dBm)"),
+    ("band_peak_ghz", "band-shape peak (GHz)"),
+    ("band_q", "band-shape Q"),
+    ("zout_re_ohm", "balun output, real (ohm)"),
+    ("zout_im_ohm", "balun output, imaginary (ohm)"),
+    ("cm_ratio_db", "common mode at s1, s2 over difference (dB)"),
+    ("model_gain_db", "model gain at 2.44 GHz (dB)"),
+    ("whole_gain_db", "whole circuit gain at 2.44 GHz (dB)"),
+    ("gain_error_db", "gain_error_db"),
+    ("model_nf_db", "model NF at 2.44 GHz (dB)"),
+    ("whole_nf_db", "whole circuit NF at 2.44 GHz (dB)"),
+]
+
+
+def model_table(folders):
+    header = ["Figure"] + CORNERS
+    body = [[label] + [f"{printed_figure(bench_file(folders, 'model', c, 'command.log'), name):.4g}"
+                       for c in CORNERS]
+            for name, label in MODEL_FIGURES]
+    widths = [max(len(cells[i]) for cells in [header] + body) for i in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [" ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+             for cells in [header] + body]
+    return [rule, lines[0], rule] + lines[1:] + [rule]
+
+
+def write_generated(path, source, lines):
+    with open(path, "w") as target:
+        target.write(f".. Written by python/snapbalun/datasheet.py from {source}; not edited by hand.\n\n")
+        target.write("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -284,8 +347,8 @@ def main(argv=None):
     parser.add_argument("--bench-run", action="append", default=[], metavar="BENCH=FOLDER",
                         help="one bench from another run, such as ac=build/signoff/snapbalun.sim.ac")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--table", choices=["md", "rst"],
-                        help="print the worst value per corner instead of plotting")
+    parser.add_argument("--tables", action="store_true",
+                        help="write the results and model tables into the output folder instead of plotting")
     parser.add_argument("--config", default="signoff/snapbalun.toml")
     args = parser.parse_args(argv)
 
@@ -296,11 +359,16 @@ def main(argv=None):
             raise ValueError(f"--bench-run {item}: expected BENCH=FOLDER")
         folders[bench] = folder
 
-    if args.table:
+    if args.tables:
         values_csv = os.path.join(args.run, "spec", "values.csv")
         if not os.path.isfile(values_csv):
             raise wrdata.ReadError(f"{values_csv} is missing")
-        print("\n".join(table(worst_by_corner(values_csv, limits(args.config)), args.table)))
+        lines = results(values_csv, rows(args.config))
+        model = model_table(folders)
+        os.makedirs(args.out, exist_ok=True)
+        write_generated(os.path.join(args.out, "results.rst"), values_csv, lines)
+        write_generated(os.path.join(args.out, "model_parameters.rst"),
+                        os.path.join(args.run, "spec", "model", "CORNER", "command.log"), model)
         return 0
 
     curves = load(folders)

@@ -33,17 +33,6 @@ models outside the core (Q 8 at 2.4 GHz, as specified), attached at the top leve
 
 ![drawn core](doc/core.png)
 
-## Ports
-
-| Port | Direction | Level | Notes |
-|---|---|---|---|
-| rfin | input | 0 V DC through the primary | 50 ohm antenna port |
-| outp, outn | output | vdd DC through the load coils | to the mixer, which AC-couples |
-| iref | input | 50 uA sunk, 0.58 to 0.71 V | reference current; steered to gnd in power-down |
-| pd | input | CMOS level, 1 = power-down | |
-| vdd | supply | 1.08 to 1.32 V | |
-| gnd | ground | substrate | |
-
 ## Results
 
 The figures below come from `signoff run signoff/snapbalun.toml` and `signoff run
@@ -68,7 +57,7 @@ four corners (tt, ss_hot, ss_cold, ff_cold) and, for band figures, over 2.400 to
 | Wake-up after pd falls (ns) | at most 1000 | 504 | 603 (ss_cold) | extracted core | met |
 | NF at tt, stretch (dB) | at most 4.5 | 3.88 | | extracted core | met |
 | Phase error, stretch (deg) | at most 5 | 5.43 | 5.57 (ff_cold) | extracted core | not met |
-| Model against transistors (dB) | at most 0.5 | | | | not built |
+| Model against transistors at 2.44 GHz (dB) | at most 0.5 | 0.013 | 0.014 (ff_cold) | model, blocks of the extracted core | met |
 
 The core alone passes drc and lvs in `signoff/core.toml` (162,250 um2), and draws 6.31 mA at tt with
 its transformer and coils. The vaux loop has at least 90 degrees of phase margin and one unity-gain
@@ -79,10 +68,15 @@ signoff labels every row "on the schematic", because the transformer and coils h
 figures above name the netlist that each bench really simulates, and `make test` checks that the
 whole-circuit benches placed the extracted core.
 
-The rows that are not met, and every part that is not built yet (the SystemVerilog model, the
-coupling fault, the IIP3 estimate and the datasheet), are listed with their best figure and reason in
-`signoff/pending`, which CI prints. The causes and what was tried are in `doc/failures.rst`, and the
-crossing corners outside CI are in `doc/crossings.rst`.
+The datasheet, `doc/datasheet.rst`, holds the ports, every row's worst corner and margin, the main
+curves, the model's parameters at each corner, the linearity estimate, the requirement on the mixer
+and what changed against the published design. The SystemVerilog model (`model/snapbalun.sv`) takes
+its parameters from block runs of the extracted core in the `model` bench, and its gain agrees with
+the whole circuit's within 0.015 dB at every corner.
+
+The rows that are not met are listed with their best figure and reason in `signoff/pending`, which CI
+prints. The causes and the attempts are in `doc/failures.rst`, and the crossing corners outside CI
+are in `doc/crossings.rst`.
 
 The pending list also holds the specification's own script for LU.b and the wide-metal spacing. The
 project does not write it, because the sign-off's drc check runs the kit's deck, which holds both
@@ -114,45 +108,11 @@ so no release can be cut while the specification keeps both requirements.
   side against the 2 saved. The extraction puts 87 fF between each cascode node and its source coil
   node, and the cascodes hold 7.7% of the noise at tt.
 
-## Noise
-
-A grouped `.noise` breakdown at 2.44 GHz on the extracted core (dev run of the noise bench with every
-contribution printed, 2026-12-24) gives these parts of F - 1:
-
-| Group | tt | ss_hot |
-|---|---|---|
-| M3/M4 | 0.587 | 1.015 |
-| transformer | 0.425 | 0.723 |
-| mixer load | 0.244 | 0.393 |
-| M5/M6 | 0.186 | 0.334 |
-| aux pair | 0.153 | 0.187 |
-| degeneration coils | 0.142 | 0.241 |
-| core resistors and capacitors | 0.096 | 0.118 |
-| load coils | 0.070 | 0.158 |
-| all (NF) | 1.416 (3.83 dB) | 2.354 (5.26 dB) |
-
-Temperature alone (378 K against 300 K) would take F - 1 to 1.78, or 4.43 dB, so 0.83 dB of the
-1.43 dB spread comes from elsewhere. Most of it is the input pair's gm, which falls at a fixed current
-at ss and 105 C (+0.27 over temperature), and the metal's tc1, which raises the transformer's and
-coils' resistance by 30% (+0.19 in the transformer, +0.13 in the coils). The lower gain at ss_hot
-raises the mixer's and the cascodes' share (+0.19).
-
-## Mixer load
-
-The benches load each output with the RF input of a 4-phase, 25% duty-cycle voltage-mode passive
-mixer whose baseband sees 10 kohm (A. Andrews and A. Molnar, IEEE Trans. Circuits and Systems I,
-2010). Per side the input is Rsw in series with gamma Zbb in parallel with the harmonic shunt
-Zsh = 1 / sum of 1 / (n^2 (Z(n fLO) + Rsw)), n = 3, 5, 7 and so on, where Z is the LNA's tank at
-the harmonic. The tank is nearly a short there, so Zsh is close to 4.3 Rsw. We state Rsw = 100 ohm
-(a small switch, with low LO drive power), which gives 494 - j108 ohm per side plus 150 fF of switch
-capacitance. With 20 ohm switches the same load would drop to about 140 ohm and cost about 10 dB
-of gain, so the mixer that follows must use switches of 100 ohm or more. `tb/mixer_load.spice`
-holds the derivation, and `python/snapbalun/mixer.py` the formulas.
-
 ## Tools and commands
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy,
-scikit-rf and pytest, KLayout's Python module (`$PYTHON_EXE`), and the sign-off command `signoff`,
+scikit-rf, pytest and matplotlib, KLayout's Python module (`$PYTHON_EXE`), Icarus Verilog and
+Verilator for the model, and the sign-off command `signoff`,
 which runs the benches at every corner and holds each figure to its limit. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails is listed in
 `signoff/pending`.
@@ -160,7 +120,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that f
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages if missing, draws and extracts the core, runs every bench of `signoff/snapbalun.toml` at the typical corner, prints their figures and then the rows that miss |
-| `make test` | the same set-up, the Python tests, `signoff/pending`, and `signoff run` on each configuration in `signoff/` |
+| `make test` | the same set-up, the Python tests, the model's testbench in Icarus and Verilator, `signoff/pending`, and `signoff run` on each configuration in `signoff/` |
+| `make datasheet` | a fresh `signoff run` of `signoff/snapbalun.toml`, then the datasheet's plots and tables from it |
 | `make crossings` | the block and whole-circuit benches at the crossing corners outside CI (`doc/crossings.rst`) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
