@@ -36,3 +36,6 @@ if [ -n "$failed" ]; then
   echo "crossings: no figures from$failed" >&2
   exit 1
 fi
+
+# TABLE FOR DOC/CROSSINGS.RST
+env PYTHONPATH=python python3 -m snapbalun.crossings $out/figures.txt --out doc/crossings_table.rst

@@ -77,199 +77,35 @@ which calls crossings/run.sh. The script runs each bench at each corner in turn 
 
    signoff sim crossings/crossings.toml BENCH --corner CORNER --out build/crossings/runs/CORNER/BENCH -j 1
 
-and gathers what the runs print in build/crossings/figures.txt, from which the table was typed. The
+and gathers what the runs print in build/crossings/figures.txt. The table below is written from that
+file by ``python/snapbalun/crossings.py``, which ``make crossings`` runs last. The
 ac, noise and sp benches place the extracted core with its fingers regrouped, as in CI. The block
 benches (xfmr_ka, coil_ka, aux, headroom, lna, bias) run the schematic cells. Limits are those of the
 rows in signoff/snapbalun.toml and signoff/snapbalun.limits.toml. Rows that the configuration holds at
 tt only are printed with no verdict, for the effect of the metal spread.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 18 16 14 14 14 14
-
-   * - Bench
-     - Figure
-     - Limit
-     - ff_hot
-     - ss_cold_bcs
-     - ff_cold_wcs
-     - ss_hot_metal
-   * - xfmr_ka
-     - ``coupling``
-     - 0.82 to 0.84
-     - 0.8334 met
-     - 0.8311 met
-     - 0.8313 met
-     - 0.8363 met
-   * - xfmr_ka
-     - ``q_primary``
-     - 7.92 to 8.08, tt only
-     - 6.16 no row
-     - 11.47 no row
-     - 9.93 no row
-     - 4.35 no row
-   * - coil_ka
-     - ``q``
-     - 7.92 to 8.08, tt only
-     - 6.17 no row
-     - 10.85 no row
-     - 10.63 no row
-     - 4.69 no row
-   * - aux
-     - ``split_error_db``
-     - at most 0.05
-     - 1.6e-04 met
-     - 1.9e-04 met
-     - 7.1e-05 met
-     - 7.4e-05 met
-   * - aux
-     - ``boost_db``
-     - at least 2.5
-     - 0.78 missed
-     - 0.73 missed
-     - 0.79 missed
-     - 0.84 missed
-   * - aux
-     - ``nf_hb_db``
-     - at most 1.5
-     - 2.07 missed
-     - 1.05 met
-     - 1.04 met
-     - 2.38 missed
-   * - aux
-     - ``phi_max_deg``
-     - at most 15
-     - 58.5 missed
-     - 72.5 missed
-     - 72.4 missed
-     - 50.2 missed
-   * - headroom
-     - ``m2_margin_v``
-     - at least 0.05
-     - 0.501 met
-     - 0.364 met
-     - 0.680 met
-     - 0.411 met
-   * - headroom
-     - ``m1_margin_v``
-     - at least 0.05
-     - 0.227 met
-     - 0.465 met
-     - 0.375 met
-     - 0.338 met
-   * - lna
-     - ``gain_min_db``
-     - at least 19
-     - 17.84 missed
-     - 19.16 met
-     - 19.96 met
-     - 16.73 missed
-   * - lna
-     - ``nf_max_db``
-     - none
-     - 3.81 no row
-     - 2.25 no row
-     - 2.50 no row
-     - 4.26 no row
-   * - ac
-     - ``gain_min_db``
-     - at least 11
-     - 17.66 met
-     - 20.70 met
-     - 20.43 met
-     - 15.78 met
-   * - ac
-     - ``imbalance_max_db``
-     - at most 1.0
-     - 0.094 met
-     - 0.082 met
-     - 0.035 met
-     - 0.181 met
-   * - ac
-     - ``phase_err_max_deg``
-     - at most 5, stretch
-     - 5.61 missed, stretch
-     - 5.39 missed, stretch
-     - 5.53 missed, stretch
-     - 5.59 missed, stretch
-   * - noise
-     - ``nf_max_db``
-     - at most 5.5
-     - 5.08 met
-     - 2.74 met
-     - 2.94 met
-     - 5.88 missed
-   * - sp
-     - ``s11_max_db``
-     - at most -7
-     - -9.13 met
-     - -7.40 met
-     - -9.48 met
-     - -9.71 met
-   * - sp
-     - ``k_min``
-     - above 1
-     - 10.39 met
-     - 9.71 met
-     - 8.24 met
-     - 13.44 met
-   * - sp
-     - ``delta_max``
-     - below 1
-     - 0.729 met
-     - 0.719 met
-     - 0.801 met
-     - 0.749 met
-   * - bias
-     - ``i_aux_ma``
-     - 0.291 to 0.309
-     - 0.3011 met
-     - 0.2949 met
-     - 0.2997 met
-     - 0.2938 met
-   * - bias
-     - ``i_lna_ma``
-     - 2.6 to 2.95
-     - 2.8702 met
-     - 2.6757 met
-     - 2.9515 missed
-     - 2.5767 missed
-   * - bias
-     - ``i_pd_ua``
-     - at most 1.0
-     - 2.01 missed
-     - 0.000142 met
-     - 0.00707 met
-     - 0.0835 met
-   * - bias
-     - ``settle_ns``
-     - at most 1000
-     - 504 met
-     - 425 met
-     - 584 met
-     - 565 met
+.. include:: crossings_table.rst
 
 Whole circuit
 -------------
 
 Gain, imbalance, S11, K and delta hold at all four crossings. NF holds at three of them and is missed
-at ss_hot_metal, 5.88 dB against 5.5 dB. There the windings and coils have Q 4.3 to 4.7 (30% more
-sheet resistance and the tc1 rise at 105 C), against Q 8 in the specification. The design can't
-recover 0.4 dB of noise within the power row, so the case is listed in signoff/pending with its figure.
-S11 reads -7.40 dB at ss_cold_bcs, a margin of 0.4 dB. The phase error, a stretch row, reads 5.4 to
-5.6 degrees against 5 and is missed at every crossing, as at the CI corners.
+at ss_hot_metal, 5.83 dB against 5.5 dB. There the windings and coils have Q 4.3 to 4.7 (30% more
+sheet resistance and the tc1 rise at 105 C), against Q 8 in the specification. The attempts to recover
+the noise are in doc/failures.rst, and the case is listed in signoff/pending with its figure. S11
+reads -7.37 dB at ss_cold_bcs, a margin of 0.37 dB. The phase error, a stretch row, reads 5.3 to 5.5
+degrees against 5 and is missed at every crossing, as at the CI corners.
 
-Missed block rows
------------------
+Block rows
+----------
 
 - aux_boost, aux_noise, aux_phase and lna_gain miss at the CI corners too and are listed in
-  signoff/pending there. The crossings add aux_noise at ff_hot (2.07 dB) and lna_gain at ff_hot and
-  ss_hot_metal (17.84 and 16.73 dB).
-- bias_lna_current reads 2.95 mA at ff_cold_wcs (0.002 mA over) and 2.58 mA at ss_hot_metal (0.02 mA
-  under) against 2.6 to 2.95 mA. The vlna replica does not track M3's drain voltage exactly at the
-  supply ends. Listed in signoff/pending.
-- powerdown_current reads 2.0 uA at ff_hot against 1.0 uA. Fast devices at 105 C leak the most, and the
-  CI corners read at most 0.08 uA. Listed in signoff/pending.
+  signoff/pending there. The crossings add aux_noise at ff_hot and ss_hot_metal, and lna_gain at
+  ff_hot and ss_hot_metal.
+- bias_lna_current first read 2.95 mA at ff_cold_wcs and 2.58 mA at ss_hot_metal. The replica was
+  changed (doc/failures.rst), and the row now holds at every crossing.
+- powerdown_current first read 2.0 uA at ff_hot. Three clamps that put the whole supply across an
+  off device were removed (doc/failures.rst), and the row now holds at every crossing.
 
 The aux and lna benches keep their tt stand-ins (the LNA input of 26.5 - j43.5 ohm, and the
 balun's output impedance of 51.2 + j39.7 ohm) at every corner, as they do in CI.

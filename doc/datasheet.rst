@@ -266,6 +266,6 @@ Each is listed in ``signoff/pending`` with its best figure, and its attempts are
 - aux_boost (0.70 dB against 2.5), aux_noise (2.03 dB at ss_hot against 1.5) and aux_phase (72.5
   degrees against 15) on the balun alone. No pair current meets them together, and the phase is set
   by the secondary loop.
-- lna_gain, 18.19 dB at ss_hot against 19 from the balun's output impedance. The current that would
+- lna_gain, 18.31 dB at ss_hot against 19 from the balun's output impedance. The current that would
   reach it costs about 1 dB of S11 at ff_cold, past the s11 limit on the extracted core.
 - Phase error, a stretch row, 5.57 degrees at ff_cold against 5.

@@ -289,7 +289,8 @@ Attempts on lna_gain
   front end read S11 of -5.7 dB at tt.
 - Attempt 2, the resized front end (commit ee82ebb): M3/M4 at 600 um behind 25 pF, with Cex 1.4 pF and
   0.8 nH, set for S11 and NF of the whole front end. The bench read 18.11 dB at ss_hot.
-- Attempt 3, on the final design (dev runs of the ``lna`` bench on the schematic, 2026-12-24). The load
+- Attempt 3, before the LNA replica's change below (dev runs of the ``lna`` bench on the schematic,
+  2026-12-24, with M5rep at 16 um and a 200 uA vlna leg). The load
   coils from 7.0 to 8.5 nH give at most 18.24 dB at ss_hot (8.0 nH, where tt falls to 19.02 dB). More
   current through a smaller M3rep does reach the row, but not with S11 held:
 
@@ -302,7 +303,7 @@ Attempts on lna_gain
        - lna_gain at tt (dB)
        - S11 at ff_cold, schematic (dB)
        - NF at ss_hot, schematic (dB)
-     * - 40 um (final)
+     * - 40 um (as built)
        - 5.55
        - 18.19
        - 19.66
@@ -323,7 +324,9 @@ Attempts on lna_gain
 
   The extraction costs about 1.2 dB of S11 at ff_cold, so the 30 um replica would read about -6.6 dB
   there against the s11 limit of -7 dB, and the front end's power would rise to about 9.4 mW at tt.
-  The current stays at 2.8 mA a side, and lna_gain stays listed at 18.19 dB.
+  The current stays at 2.8 mA a side at tt. After the LNA replica's change for the crossings
+  (section below), which holds the current higher at ss_hot, lna_gain reads 18.31 dB at ss_hot and
+  19.71 dB at tt (``signoff run``, 2026-12-24), and stays listed.
 
 Attempts on the aux rows
 ------------------------
@@ -390,3 +393,75 @@ of the core's inner nets (M1's and M2's gates, the LNA's gates and the cascode n
 from the blocks. The bench now splits the extracted core into its aux pair, LNA and bias by the
 nets that each owns, with rfin's wiring in the aux pair and the LNA's pins in the LNA, and runs the
 blocks from that split. It reads at most 0.015 dB (section "Model" of ``doc/datasheet.rst``).
+
+Power-down leakage at ff, 105 C
+-------------------------------
+
+The crossing run at ff, 105 C, 1.08 V read a power-down current of 2.0 uA against 1.0 uA. A dev run of
+the ``bias`` bench split it into 0.59 uA in the bias cell, 0.72 uA in the aux pair and 0.69 uA in the
+LNA. Three clamps put the whole supply across an off device. The switch that held s2 at gnd (section
+"Secondary left floating in power-down") left M1 with vdd across it, and the clamps on srep and
+xsink did the same to M1rep and Msinkc, whose gate sits some 50 mV above gnd while iref's current is
+steered away. Dev runs at ff_hot, 2026-12-24:
+
+- the s2 switch removed: 1.33 uA;
+- the srep and xsink clamps removed as well: 0.94 uA;
+- a four times wider steering switch on top: 0.91 uA, not kept.
+
+The three clamps are gone, and the floating nodes sit in a stack of two off devices. The secondary
+floats at about 0.1 V in power-down (0.11 V at tt, 0.12 V at ff_hot), and the operating points
+converge with the configuration's 1 Tohm shunt, which the first circuit did not have. The LNA's
+0.69 uA is the floor at that corner.
+
+LNA current spread at the crossings
+-----------------------------------
+
+With M5rep at half of M5's current density, the ``bias`` bench read the LNA current at 2.58 mA at
+ss_hot with the metal 30% high and 2.95 mA at ff, -40 C, 1.32 V with wcs passives, so the spread
+(0.37 mA) was wider than the bias_lna_current row's window of 2.6 to 2.95 mA. The degeneration coil's
+resistance, which the replica does not carry, lowers the current most at the hot, high-metal end.
+Dev runs of the ``bias`` bench at those two crossings and at ss_hot and ff_cold, 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - ss_hot_metal (mA)
+     - ss_hot (mA)
+     - ff_cold (mA)
+     - ff_cold_wcs (mA)
+   * - M5rep 16 um (before)
+     - 2.577
+     - 2.651
+     - 2.868
+     - 2.951
+   * - a resistor under M3rep (rppd, 10 um by 1.08 um)
+     - 2.863
+     - 2.951
+     - 3.208
+     - 3.350
+   * - M5rep 32 um
+     - 2.462
+     - 2.531
+     - 2.768
+     - 2.887
+   * - M5rep 8 um
+     - 2.740
+     - 2.822
+     - 3.011
+     - 3.061
+   * - M5rep 5 um
+     - 2.880
+     - 2.969
+     - 3.128
+     - 3.160
+   * - M5rep 5 um, the vlna leg at 72.8 um (182 uA)
+     - 2.655
+     - 2.733
+     - 2.881
+     - 2.917
+
+A resistor widens the spread, because its resistance does not follow the metal. A denser M5rep puts
+M3rep at a lower drain voltage and narrows the spread to 0.26 mA, and the narrower vlna leg centres
+it. All eight corners of CI and the crossings now read 2.65 to 2.92 mA, and the wake-up row reads
+627 ns at ss_cold.

@@ -29,7 +29,7 @@ SIZES = {
     "Mpdiode": ("pmos", 5, 1, 1, 2),
     "Mpoff": ("pmos", 1, 0.13, 1, 1),
     "Mpaux": ("pmos", 5, 1, 1, 6),
-    "Mplna": ("pmos", 5, 1, 1, 16),
+    "Mplna": ("pmos", 4.55, 1, 1, 16),
     "Mpcas": ("pmos", 5, 1, 1, 2),
     "Mptail": ("pmos", 5, 1, 1, 2),
     "M1rep": ("nmos", 37.5, 0.13, 5, 1),
@@ -42,7 +42,7 @@ SIZES = {
     "Caux": ("cmim", 60, 60, 0, 1),
     "Raux": ("rppd", 2, 3.85, 0, 1),
     "Mstart": ("nmos", 2, 0.5, 1, 1),
-    "M5rep": ("nmos", 16, 0.13, 4, 1),
+    "M5rep": ("nmos", 5, 0.13, 1, 1),
     "M3rep": ("nmos", 40, 0.13, 8, 1),
     "Clna": ("cmim", 30, 30, 0, 1),
     "M5cas": ("nmos", 5, 0.13, 1, 1),
@@ -58,7 +58,6 @@ SIZES = {
     "M2": ("nmos", 5, 0.13, 1, 4),
     "Cin2": ("cmim", 68.31, 68.31, 0, 1),
     "Rb": ("rhigh", 1, 2.2, 0, 1),
-    "MNs": ("nmos", 1, 0.13, 1, 1),
     # lna
     "Cc": ("cmim", 129.1, 129.1, 0, 3),
     "Rbias": ("rppd", 1, 5.9, 0, 1),
@@ -313,13 +312,13 @@ def mirror_rows():
 def floorplan():
     bias_n = mos_list(("Minvn1", "pdb pd gnd"), ("Minvn2", "off pdb gnd"), ("Msteer", "iref off gnd"),
                       ("Mrefc", "bref iref xref"), ("Mref", "xref bref gnd"), ("Msinkc", "pgate iref xsink"),
-                      ("Msink", "xsink bref gnd"), ("Moff", "xref off gnd"), ("Moff", "xsink off gnd"),
+                      ("Msink", "xsink bref gnd"), ("Moff", "xref off gnd"),
                       ("M1rep", "vdd pdb srep"), ("M2stack", "srep vaux gnd"), ("M2rep", "drep vaux gnd"),
-                      ("Moff", "drep off gnd"), ("Moff", "srep off gnd"), ("Mla", "ma ma gnd"), ("Mlb", "vaux ma gnd"),
+                      ("Moff", "drep off gnd"), ("Mla", "ma ma gnd"), ("Mlb", "vaux ma gnd"),
                       ("Mstart", "vdd drep vaux"), ("Moff", "vaux off gnd"), ("Moff", "tail off gnd"),
                       ("M5rep", "vlna vcas mrep"), ("M3rep", "mrep vlna gnd"), ("Moff", "mrep off gnd"),
                       ("Moff", "vlna off gnd"), ("M5cas", "vcas vcas xcas"), ("Moff", "vcas off gnd"))
-    aux_n = mos_list(("MN", "g1 off gnd"), ("M1", "vdd g1 s1"), ("M2", "s2 g2 gnd"), ("MNs", "s2 off gnd"))
+    aux_n = mos_list(("MN", "g1 off gnd"), ("M1", "vdd g1 s1"), ("M2", "s2 g2 gnd"))
     aux_n += [Res("Rg", ["g1", "gt"]), Res("Rb", ["g2", "vaux"])]
     lna_n = interleaved(("M3", "dp gp srcp"), ("M3", "dn gn srcn"), SIZES["M3"][4])
     lna_n += mos_list(("M5", "outp vcas dp"), ("M5", "outn vcas dn"))

@@ -23,5 +23,7 @@ XM2c s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 XM2d s2 g2 gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 Xcin2 tap g2 cap_cmim w=68.31u l=68.31u  ; 7 pF
 XRb g2 vaux gnd rhigh w=1u l=2.2u  ; about 3 kohm, 21 ns with Cin2 for the wake-up
-XMNs s2 off gnd gnd sg13_lv_nmos w=1u l=0.13u  ; holds the secondary at gnd when off
+
+* The secondary is left to float near gnd in power-down. Clamped to gnd, it put the whole
+* supply across M1, whose leakage then set the power-down current at fast and hot corners.
 .ends auxpair

@@ -20,7 +20,7 @@ XMsteer iref off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1        ; sinks the refer
 XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2      ; 12.5 uA a finger
 XMpoff pgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMpaux drep pgate vdd vdd sg13_lv_pmos w=30u l=1u ng=6         ; 75 uA, one M2 finger
-XMplna vlna pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=16        ; 200 uA, eight M3 fingers
+XMplna vlna pgate vdd vdd sg13_lv_pmos w=72.8u l=1u ng=16      ; 182 uA, sets 2.8 mA a side at tt with M5rep
 XMpcas vcas pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2         ; 25 uA
 XMptail tail pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2        ; 25 uA
 
@@ -49,11 +49,12 @@ XRaux zaux gnd gnd rppd w=2u l=3.85u                           ; 500 ohm, zero f
 XMstart vdd drep vaux gnd sg13_lv_nmos w=2u l=0.5u ng=1        ; sized so vaux reaches its level within 0.4 us
 
 * LNA REPLICA
-* The vlna leg carries 200 uA because it must charge both LNA gates (about 28 pF each)
+* The vlna leg carries 182 uA because it must charge both LNA gates (about 28 pF each)
 * after pd falls, and at 50 uA that slewing alone took 0.4 us.
-* M5rep is at half density. Its lower Vgs offsets the DIBL that M5 sees at its
-* higher drain voltage, so M3rep sits at the drain voltage of M3.
-XM5rep vlna vcas mrep gnd sg13_lv_nmos w=16u l=0.13u ng=4
+* M5rep runs at about 1.7 times M5's current density, so M3rep sits a little below M3's drain
+* voltage. Over the CI and crossing corners this holds the LNA current within 2.65 to 2.92 mA,
+* where M5rep at half density gave 2.58 to 2.95 mA.
+XM5rep vlna vcas mrep gnd sg13_lv_nmos w=5u l=0.13u ng=1
 XM3rep mrep vlna gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8       ; 1:15 to M3, 2.8 mA a side at tt
 XClna vlna gnd cap_cmim w=30u l=30u                            ; 1.35 pF
 
@@ -65,13 +66,12 @@ XRcas xcas gnd gnd rppd w=1u l=80u                             ; 20.7 kohm, M3 a
 XCcas vcas gnd cap_cmim w=30u l=30u                            ; 1.35 pF
 
 * CLAMPS WHILE POWERED DOWN
+* srep and xsink float, so that M1rep and Msinkc leak through a stack and not across the whole supply.
 XMoffaux vaux off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMofflna vlna off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMoffcas vcas off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMoffd drep off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
-XMoffs srep off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMoffm mrep off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMofft tail off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMoffr xref off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
-XMoffk xsink off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 .ends bias
