@@ -69,7 +69,7 @@ row is not met.
 
 .. include:: results.rst
 
-The core alone passes drc and lvs in ``signoff run signoff/core.toml`` and draws 6.31 mA at tt with its
+The core alone passes drc and lvs in ``signoff run signoff/core.toml`` and draws 6.37 mA at tt with its
 transformer and coils.
 
 Curves
@@ -100,8 +100,8 @@ Linearity
 The model takes IIP3 from the LNA's input device. The model bench sweeps the device's gate voltage
 around its operating point, fits Id(Vgs), and takes the gate-source amplitude at the intercept as
 sqrt(4/3 gm1/gm3). The voltage gain from the source EMF to that gate-source voltage, from the block
-runs, refers it to the antenna port as available power. This gives an input IIP3 of 5.2 dBm at
-ff_cold to 8.0 dBm at ss_hot (model bench). The estimate leaves out the aux pair's own distortion and
+runs, refers it to the antenna port as available power. This gives an input IIP3 of 5.3 dBm at
+ff_cold to 8.3 dBm at ss_hot (model bench). The estimate leaves out the aux pair's own distortion and
 the cascode, and no two-tone transient of the transistors was run to check it. The published balun
 alone measured +23 dBm; here the LNA's input device sets the figure.
 
@@ -136,16 +136,18 @@ at 2.44 GHz against the whole circuit's on the extracted core.
 
 .. include:: model_parameters.rst
 
-The error is at most 0.015 dB at every corner. What the model leaves out is the coupling between the
+The error is at most 0.017 dB at every corner (``signoff run``, 2026-12-24). What the model leaves out is the coupling between the
 blocks that a two-port cascade can't hold. The largest part is the common mode on the secondary, since
-s1 is driven from M1's low source impedance and s2 from M2's drain. The whole circuit carries 2.4% of
-the difference signal there (-32.4 to -32.9 dB), and the LNA's symmetry keeps it from the output. The
+s1 is driven from M1's low source impedance and s2 from M2's drain. The whole circuit carries 2.3% of
+the difference signal there (-32.6 to -33.0 dB), and the LNA's symmetry keeps it from the output. The
 split also drops 10.2 fF of extracted coupling between inner nets of the aux pair and of the LNA. A
 first model bench built from the schematic cells read up to 0.65 dB, all of it the extraction's
 inner-net capacitance (``doc/failures.rst``).
 
-The planted fault ``coupling_typo`` types the transformer's coupling as 0.38. A_XF falls from 0.61 to
-0.42 at tt, and the model's NF rises to 6.1 dB at tt, which fails the row model_nf.
+The planted fault ``coupling_typo`` types the transformer's coupling as 0.38. At tt A_XF falls from
+0.61 to 0.42 and the model's NF rises from 3.8 to 6.1 dB, which fails the row model_nf (``signoff
+sim`` of the model bench with the patch applied). The model still follows the circuit, within 0.04
+dB.
 
 Changes against the published 0.18 um design
 --------------------------------------------
@@ -197,7 +199,8 @@ Noise
 -----
 
 A grouped ``.noise`` breakdown at 2.44 GHz on the extracted core (dev run of the noise bench with
-every contribution printed) gives these parts of F - 1:
+every contribution printed, on the design before the LNA replica's change, whose NF at 2.44 GHz was
+0.05 dB higher at ss_hot) gives these parts of F - 1:
 
 .. list-table::
    :header-rows: 1
@@ -243,16 +246,13 @@ Crossing corners
 Outside CI, the shortest bench of each block and the whole circuit's ac, noise and sp benches ran at
 four crossings (``make crossings``, ``doc/crossings.rst``): ff at 105 C and 1.08 V, ss at -40 C with
 bcs passives, ff at -40 C and 1.32 V with wcs passives, and ss_hot with the windings' and coils'
-resistance 30% high. Gain, imbalance, S11, K and delta hold at all four. S11 reads -7.40 dB at ss with
+resistance 30% high. Gain, imbalance, S11, K and delta hold at all four, and so do the bias
+currents and the power-down current (0.94 uA at ff, 105 C, 1.08 V). S11 reads -7.37 dB at ss with
 bcs passives.
 
-- With the coil resistance 30% high (Q 4.3 to 4.7 at 105 C), NF reads 5.88 dB at ss_hot against the
-  5.5 dB limit. The specification defines the coils at Q 8, and the 0.4 dB can't be recovered within
-  the power row.
-- The LNA's bias current reads 2.95 mA at ff, -40 C, 1.32 V with wcs passives and 2.58 mA at ss_hot
-  with the metal 30% high, just outside the bias_lna_current row's 2.6 to 2.95 mA.
-- The power-down current reads 2.0 uA at ff, 105 C, 1.08 V, from the leakage of the LNA and pair
-  devices, against 1.0 uA.
+With the coil resistance 30% high (Q 4.3 to 4.7 at 105 C), NF reads 5.83 dB at ss_hot against the
+5.5 dB limit. The specification defines the coils at Q 8. More LNA current or a stronger aux pair
+brings it to 5.51 dB at best and breaks S11, so the case stays listed.
 
 Rows not met
 ------------
@@ -268,4 +268,5 @@ Each is listed in ``signoff/pending`` with its best figure, and its attempts are
   by the secondary loop.
 - lna_gain, 18.31 dB at ss_hot against 19 from the balun's output impedance. The current that would
   reach it costs about 1 dB of S11 at ff_cold, past the s11 limit on the extracted core.
-- Phase error, a stretch row, 5.57 degrees at ff_cold against 5.
+- Phase error, a stretch row, 5.50 degrees at ff_cold against 5.
+- NF at ss_hot with the metal 30% high, a crossing outside CI, 5.83 dB against 5.5.

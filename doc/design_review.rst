@@ -151,10 +151,10 @@ that gave it.
      - serious
      - Targets 3.6 dB at tt and 5.0 dB at ss_hot. The first redesign read 3.63 and
        4.97 dB on the schematic. The faster wake-up and the match on the extracted core
-       cost NF, and the extracted core reads 3.88 and 5.32 dB (``noise`` bench,
+       cost NF, and the extracted core reads 3.86 and 5.27 dB (``noise`` bench,
        ``signoff run`` of 2026-12-24), within the 5.5 dB limit but short of both targets.
        The noise breakdown and the share of the spread that temperature does not explain
-       are in the README.
+       are in the datasheet.
      - ``noise`` bench at every corner on the extracted core
    * - V2
      - At the NF that the nf row allows, the drop against the bare transformer
@@ -171,7 +171,7 @@ that gave it.
        and tt, with the pair at 0.4 mA on the schematic, gives 15.0 + j2.1 mS
        without the pair. The gates add 0.2 + j2.8 mS (about 0.18 pF), and the pair's
        reflected current adds -3.4 + j0.3 mS. S11 on the extracted core is at most
-       -7.62 dB (ff_cold) with the pair at 0.3 mA. The two paths still sit 58 to 73
+       -7.61 dB (ff_cold) with the pair at 0.3 mA. The two paths still sit 58 to 73
        degrees apart, for the reason given in ``failures.rst``.
      - ``sp`` and ``aux`` benches
    * - V4
@@ -190,8 +190,8 @@ that gave it.
        a 1 mA pair.
      - minor
      - The LNA's inputs grew from 480 to 600 um at the same density and the pair
-       fell to 0.3 mA. Power is 7.57 mW at tt (``tran`` bench on the extracted core,
-       2026-12-24).
+       fell to 0.3 mA. Power is 7.64 mW at tt (``tran`` bench on the extracted core,
+       ``signoff run`` of 2026-12-24).
      - ``power`` row
    * - V6
      - In power-down, Rg tied to vdd would draw 0.08 to 0.44 mA through M1's

@@ -269,7 +269,8 @@ Before the core was drawn the targets were 3.6 dB at tt and 5.0 dB at ss_hot on 
 the wake-up and the lower pair current for S11 on the extraction then cost about 0.15 dB, and the final
 schematic reads 3.78 and 5.16 dB (dev runs of the ``noise`` bench on the schematic core with its former
 wire-load estimates, 2026-12-24). Extraction added 0.10 dB at tt and 0.16 dB at ss_hot, so the extracted
-core reads 3.88 and 5.32 dB against the 5.5 dB limit. S11 on the same schematic runs is -8.85 dB at
+core read 3.88 and 5.32 dB against the 5.5 dB limit (3.86 and 5.27 dB after the later changes to the
+LNA replica). S11 on the same schematic runs is -8.85 dB at
 ff_cold, inside the -8 dB target, and -7.62 dB on the extracted core.
 
 LNA bench biased below the core's current
@@ -465,3 +466,34 @@ A resistor widens the spread, because its resistance does not follow the metal. 
 M3rep at a lower drain voltage and narrows the spread to 0.26 mA, and the narrower vlna leg centres
 it. All eight corners of CI and the crossings now read 2.65 to 2.92 mA, and the wake-up row reads
 627 ns at ss_cold.
+
+Noise figure with the metal 30% high
+------------------------------------
+
+At ss_hot with the windings' and coils' resistance 30% high (Q 4.3 to 4.7 at 105 C) the ``noise``
+bench on the extracted core reads 5.83 dB against the 5.5 dB limit. Three levers were tried there,
+each with the schematic and the regrouped extraction changed together (dev runs with
+``crossings/crossings.toml``, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - NF at ss_hot_metal (dB)
+     - S11 at ss_cold_bcs (dB)
+   * - as built
+     - 5.83
+     - -7.37
+   * - load coils 8.0 nH, to centre the output tank at ss_hot
+     - 5.85
+     -
+   * - LNA current 25% higher (M3rep 30 um)
+     - 5.51
+     - -6.70
+   * - aux pair at 0.6 mA
+     - 5.57
+     - -5.71 (K 4.8)
+
+None reaches 5.5 dB, and the two that come near it break S11 at the crossing, as the same levers do
+at ff_cold on the CI corners. The specification defines the windings and coils at Q 8, so the case
+stays listed.

@@ -14,9 +14,6 @@ BAND_HZ = (2.400e9, 2.4835e9)
 BAND_POINTS = 18
 SOURCE_OHM = 50.0
 
-# feeds from the core's edge to the transformer and coils, as placed by `passives`
-FEED_FARAD = {"rfin": 40e-15, "s1": 40e-15, "s2": 40e-15, "srcp": 30e-15, "srcn": 30e-15,
-              "outp": 40e-15, "outn": 40e-15}
 
 MODEL_PARAMETERS = ("F_PEAK_HZ", "Q_BAND", "A_XF_VV", "AUX_RATIO", "PHI_DEG", "G_LNA_DB",
                     "G_HB_DB", "NF_HB_DB", "NF_LNA_DB", "IIP3_DBM")
@@ -79,6 +76,11 @@ def core_blocks(netlist_path):
     dropped = 0.0
     for line in body:
         fields = line.split()
+        if fields[0][0] in "cCrR":
+            try:
+                float(fields[3])
+            except (IndexError, ValueError):
+                raise BenchError(f"{netlist_path}: unread element line: {line}") from None
         nets = element_nets(fields)
         if fields[0].startswith("Rfloat"):
             floating[nets[0]] = line
@@ -171,8 +173,21 @@ def centre_sweep():
     return f"ac lin 1 {CENTRE_HZ:.6g} {CENTRE_HZ:.6g}"
 
 
+def feed_loads(path):
+    """The estimated wire loads that `passives` places on the core's pins, by pin."""
+    with open(path) as handle:
+        found = re.findall(r"^Xwire_\w+ (\w+) gnd cparasitic c=(\S+)$", handle.read(), re.M)
+    if not found:
+        raise BenchError(f"{path}: no wire loads in passives")
+    return dict(found)
+
+
 def feeds(pins):
-    return [f"Xfeed_{pin} {pin} 0 cparasitic c={FEED_FARAD[pin]:.6g}" for pin in pins]
+    loads = feed_loads(os.path.join(os.environ["SNAPBALUN_ROOT"], "spice", "snapbalun.spice"))
+    missing = [pin for pin in pins if pin not in loads]
+    if missing:
+        raise BenchError(f"passives places no wire load on {', '.join(missing)}")
+    return [f"Xfeed_{pin} {pin} 0 cparasitic c={loads[pin]}" for pin in pins]
 
 
 def lna_deck(blocks, source_impedance, with_noise):

@@ -44,22 +44,22 @@ four corners (tt, ss_hot, ss_cold, ff_cold) and, for band figures, over 2.400 to
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
-| NF (dB) | at most 5.5 | 3.88 | 5.32 (ss_hot) | extracted core | met |
-| Gain, EMF to output (dB) | at least 11 | 19.3 | 17.0 (ss_hot) | extracted core | met |
+| NF (dB) | at most 5.5 | 3.86 | 5.27 (ss_hot) | extracted core | met |
+| Gain, EMF to output (dB) | at least 11 | 19.4 | 17.1 (ss_hot) | extracted core | met |
 | NF below the bare transformer's (dB) | at least 1.0, tt | 0.17 | | schematic | not met |
-| Amplitude imbalance (dB) | at most 1.0 | 0.08 | 0.11 (ss_hot) | extracted core | met |
-| Imbalance under mismatch, 20 samples (dB) | at most 1.0 | | 0.21 (tt, sample 12) | extracted core | met |
-| S11 (dB) | at most -7 | -8.81 | -7.62 (ff_cold) | extracted core | met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 9.94 | 8.96 (ff_cold) | extracted core | met |
+| Amplitude imbalance (dB) | at most 1.0 | 0.07 | 0.10 (ss_hot) | extracted core | met |
+| Imbalance under mismatch, 20 samples (dB) | at most 1.0 | | 0.21 (tt, sample 19) | extracted core | met |
+| S11 (dB) | at most -7 | -8.77 | -7.61 (ff_cold) | extracted core | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 9.87 | 8.93 (ff_cold) | extracted core | met |
 | abs(delta), 0.1 to 10 GHz | below 1 | 0.74 | 0.80 (ss_cold) | extracted core | met |
-| Power (mW) | at most 10, tt | 7.57 | | extracted core | met |
-| Transient gain at 2.44 GHz (dB) | at least 11 | 19.4 | 17.1 (ss_hot) | extracted core | met |
-| Wake-up after pd falls (ns) | at most 1000 | 504 | 603 (ss_cold) | extracted core | met |
-| NF at tt, stretch (dB) | at most 4.5 | 3.88 | | extracted core | met |
-| Phase error, stretch (deg) | at most 5 | 5.43 | 5.57 (ff_cold) | extracted core | not met |
-| Model against transistors at 2.44 GHz (dB) | at most 0.5 | 0.013 | 0.014 (ff_cold) | model, blocks of the extracted core | met |
+| Power (mW) | at most 10, tt | 7.64 | | extracted core | met |
+| Transient gain at 2.44 GHz (dB) | at least 11 | 19.5 | 17.2 (ss_hot) | extracted core | met |
+| Wake-up after pd falls (ns) | at most 1000 | 505 | 627 (ss_cold) | extracted core | met |
+| Model against transistors at 2.44 GHz (dB) | at most 0.5 | 0.015 | 0.017 (ff_cold) | model, blocks of the extracted core | met |
+| NF at tt, stretch (dB) | at most 4.5 | 3.86 | | extracted core | met |
+| Phase error, stretch (deg) | at most 5 | 5.36 | 5.50 (ff_cold) | extracted core | not met |
 
-The core alone passes drc and lvs in `signoff/core.toml` (162,250 um2), and draws 6.31 mA at tt with
+The core alone passes drc and lvs in `signoff/core.toml` (162,250 um2), and draws 6.37 mA at tt with
 its transformer and coils. The vaux loop has at least 90 degrees of phase margin and one unity-gain
 crossing at every corner (loop bench, schematic cells), and the start-up bench brings the aux current
 to within 0.001% of its operating point after a 1 us supply ramp at every corner (extracted core).
@@ -72,7 +72,7 @@ The datasheet, `doc/datasheet.rst`, holds the ports, every row's worst corner an
 curves, the model's parameters at each corner, the linearity estimate, the requirement on the mixer
 and what changed against the published design. The SystemVerilog model (`model/snapbalun.sv`) takes
 its parameters from block runs of the extracted core in the `model` bench, and its gain agrees with
-the whole circuit's within 0.015 dB at every corner.
+the whole circuit's within 0.017 dB at every corner.
 
 The rows that are not met are listed with their best figure and reason in `signoff/pending`, which CI
 prints. The causes and the attempts are in `doc/failures.rst`, and the crossing corners outside CI
