@@ -3,7 +3,7 @@ PYTEST := env PYTHONPATH=python python3 -m pytest -q
 WHOLE_BENCHES := ac noise sp tran wakeup startup
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/snapbalun.toml)
 
-.PHONY: all typical python-deps check-python test signoff pending extracted-check datasheet
+.PHONY: all typical python-deps model-deps check-python test signoff pending extracted-check datasheet
 
 all: build/extracted/core_grouped.spice typical
 
@@ -16,7 +16,7 @@ build/extracted/core_grouped.spice: build/core.gds layout/regroup.py $(wildcard 
 	signoff extract signoff/core.toml core -D extracted_netlist=
 	python3 layout/regroup.py build/extracted/core.spice $@
 
-typical: python-deps
+typical: python-deps model-deps
 	@mkdir -p build; : > build/typical.log; failed=""; \
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/snapbalun.toml $$bench --corner tt > build/typical.$$bench.log 2>&1; status=$$?; \
@@ -26,17 +26,22 @@ typical: python-deps
 	echo; echo "rows missed at tt:"; grep '^row .*, missed' build/typical.log || echo "none"; \
 	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed"; exit 1; fi
 
+# The model bench and the model's testbench run Icarus and Verilator.
+model-deps:
+	@command -v iverilog >/dev/null && command -v verilator >/dev/null || \
+	  { apt-get update && apt-get install -y --no-install-recommends iverilog verilator; }
+
 python-deps:
 	@python3 -c 'import numpy, skrf, pytest, matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest matplotlib
 
-check-python: python-deps
+check-python: python-deps model-deps
 	$(PYTEST)
 
 MODEL_TB := model/snapbalun.sv model/tb_snapbalun.sv
 
 .PHONY: model-test
 
-model-test: build/model/tb_snapbalun.vvp build/model/verilator/Vtb_snapbalun
+model-test: model-deps build/model/tb_snapbalun.vvp build/model/verilator/Vtb_snapbalun
 	vvp -n build/model/tb_snapbalun.vvp
 	build/model/verilator/Vtb_snapbalun
 
@@ -72,7 +77,7 @@ extracted-check:
 test: build/extracted/core_grouped.spice check-python model-test signoff
 
 # The curves come from a fresh sign-off run of the models configuration and the model bench in it.
-datasheet: build/extracted/core_grouped.spice python-deps
+datasheet: build/extracted/core_grouped.spice python-deps model-deps
 	signoff run signoff/snapbalun.toml
 	env PYTHONPATH=python python3 -m snapbalun.datasheet build/signoff/snapbalun --out doc
 	env PYTHONPATH=python python3 -m snapbalun.datasheet build/signoff/snapbalun --out doc --tables

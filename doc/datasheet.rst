@@ -58,7 +58,7 @@ Ports
 Results
 -------
 
-Every row below is from ``signoff run signoff/snapbalun.toml`` at the four corners (tt; ss_hot at
+Every row below is from ``signoff run signoff/snapbalun.toml`` of 2026-12-24 at the four corners (tt; ss_hot at
 1.08 V and 105 C; ss_cold at 1.08 V and -40 C; ff_cold at 1.32 V and -40 C), and the table is written
 from that run's ``spec/values.csv`` by ``make datasheet``. Band rows are the worst over 2.400 to 2.4835
 GHz. The whole-circuit benches (ac, noise, sp, tran, wakeup, startup) simulate the extracted core with
@@ -74,6 +74,8 @@ transformer and coils.
 
 Curves
 ------
+
+The curves come from the same ``signoff run`` of 2026-12-24 and are drawn by ``make datasheet``.
 
 .. image:: gain_nf.png
    :alt: gain and NF over the band at the four corners
@@ -91,7 +93,8 @@ front end is unconditionally stable from 0.1 to 10 GHz at every corner.
 .. image:: twotone.png
    :alt: two-tone sweep of the model
 
-Two tones through the model at each corner, output referred to the input. The dotted lines are
+Two tones through the model at each corner, with the parameters that the ``model`` bench found there,
+output referred to the input. The dotted lines are
 fitted over the lowest 10 dB with slopes 1 and 3.
 
 Linearity

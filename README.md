@@ -119,7 +119,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that f
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages if missing, draws and extracts the core, runs every bench of `signoff/snapbalun.toml` at the typical corner, prints their figures and then the rows that miss |
+| `make` | installs the Python packages, Icarus and Verilator if missing, draws and extracts the core, runs every bench of `signoff/snapbalun.toml` at the typical corner, prints their figures and then the rows that miss |
 | `make test` | the same set-up, the Python tests, the model's testbench in Icarus and Verilator, `signoff/pending`, and `signoff run` on each configuration in `signoff/` |
 | `make datasheet` | a fresh `signoff run` of `signoff/snapbalun.toml`, then the datasheet's plots and tables from it |
 | `make crossings` | the block and whole-circuit benches at the crossing corners outside CI (`doc/crossings.rst`) |
