@@ -45,13 +45,13 @@ model-test: model-deps build/model/tb_snapbalun.vvp build/model/verilator/Vtb_sn
 	vvp -n build/model/tb_snapbalun.vvp
 	build/model/verilator/Vtb_snapbalun
 
-build/model/tb_snapbalun.vvp: $(MODEL_TB)
+build/model/tb_snapbalun.vvp: $(MODEL_TB) model/tone.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -s tb_snapbalun -o $@ $^
+	iverilog -g2012 -I model -s tb_snapbalun -o $@ $(MODEL_TB)
 
-build/model/verilator/Vtb_snapbalun: $(MODEL_TB)
+build/model/verilator/Vtb_snapbalun: $(MODEL_TB) model/tone.svh
 	@mkdir -p $(@D)
-	verilator --binary -j 2 --Mdir $(@D) --top-module tb_snapbalun $^
+	verilator --binary -j 2 -Imodel --Mdir $(@D) --top-module tb_snapbalun $(MODEL_TB)
 
 pending:
 	@echo "signoff/pending:"

@@ -54,9 +54,10 @@ module model_sweep #(
     return finite(10.0 * $log10(amplitude ** 2 / (8.0 * 50.0)) + 30.0);
   endfunction
 
-  real small_signal, freq, pin, amplitude, y;
-  real phase_low, phase_high, phase_im3;
-  real fund_re, fund_im, im3_re, im3_im;
+  `include "tone.svh"
+
+  real small_signal, freq, pin, amplitude;
+  real phase_low, phase_high;
 
   initial begin
     // GAIN AND NOISE AT 2.44 GHZ
@@ -84,25 +85,16 @@ module model_sweep #(
     for (int level = 0; level < LEVELS; level++) begin
       pin = IIP3_DBM - 40.0 + 2.0 * level;
       amplitude = $sqrt(8.0 * 50.0 * 10.0 ** ((pin - 30.0) / 10.0));
-      fund_re = 0.0;
-      fund_im = 0.0;
-      im3_re = 0.0;
-      im3_im = 0.0;
       for (int n = 0; n < RECORD; n++) begin
         phase_low = 2.0 * PI * BIN_LOW * n / RECORD;
         phase_high = 2.0 * PI * BIN_HIGH * n / RECORD;
-        phase_im3 = 2.0 * PI * (2 * BIN_LOW - BIN_HIGH) * n / RECORD;
         emf_v = amplitude * ($cos(phase_low) + $cos(phase_high));
         #1;
-        y = out_v;
-        fund_re += y * $cos(phase_low);
-        fund_im -= y * $sin(phase_low);
-        im3_re += y * $cos(phase_im3);
-        im3_im -= y * $sin(phase_im3);
+        tone_record[n] = out_v;
       end
       $display("twotone %.6g %.6g %.6g", pin,
-               available_dbm(2.0 / RECORD * $sqrt(fund_re ** 2 + fund_im ** 2) / small_signal),
-               available_dbm(2.0 / RECORD * $sqrt(im3_re ** 2 + im3_im ** 2) / small_signal));
+               available_dbm(tone_amplitude(BIN_LOW) / small_signal),
+               available_dbm(tone_amplitude(2 * BIN_LOW - BIN_HIGH) / small_signal));
     end
     $finish;
   end

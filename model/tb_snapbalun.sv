@@ -157,33 +157,25 @@ module tb_snapbalun;
   endtask
 
   // TWO-TONE
-  // One DFT term a bin over the whole record, tones and IM3 on exact bins, so there is no leakage.
+  `include "tone.svh"
+
+  // Tones and IM3 sit on exact bins of the record.
   task automatic two_tone(input bit alt, input real pin_dbm, output real fund_dbm,
                           output real im3_dbm);
-    real amplitude, phase_low, phase_high, phase_im3, y, small_signal;
-    real fund_re, fund_im, im3_re, im3_im;
-    amplitude = $sqrt(8.0 * 50.0 * 10.0 ** ((pin_dbm - 30.0) / 10.0));
+    real amplitude, phase_low, phase_high, small_signal;
+      amplitude = $sqrt(8.0 * 50.0 * 10.0 ** ((pin_dbm - 30.0) / 10.0));
     apply(1'b0, F_REF_HZ, 0.0);
     small_signal = gain_of(alt);
-    fund_re = 0.0;
-    fund_im = 0.0;
-    im3_re = 0.0;
-    im3_im = 0.0;
     for (int n = 0; n < RECORD; n++) begin
       phase_low = 2.0 * PI * BIN_LOW * n / RECORD;
       phase_high = 2.0 * PI * BIN_HIGH * n / RECORD;
-      phase_im3 = 2.0 * PI * (2 * BIN_LOW - BIN_HIGH) * n / RECORD;
       apply(1'b0, F_REF_HZ, amplitude * ($cos(phase_low) + $cos(phase_high)));
-      y = alt ? alt_out_v : out_v;
-      fund_re += y * $cos(phase_low);
-      fund_im -= y * $sin(phase_low);
-      im3_re += y * $cos(phase_im3);
-      im3_im -= y * $sin(phase_im3);
+      tone_record[n] = alt ? alt_out_v : out_v;
     end
 
     // Output tones referred to the input through the small-signal gain
-    fund_dbm = available_dbm(2.0 / RECORD * $sqrt(fund_re ** 2 + fund_im ** 2) / small_signal);
-    im3_dbm = available_dbm(2.0 / RECORD * $sqrt(im3_re ** 2 + im3_im ** 2) / small_signal);
+    fund_dbm = available_dbm(tone_amplitude(BIN_LOW) / small_signal);
+    im3_dbm = available_dbm(tone_amplitude(2 * BIN_LOW - BIN_HIGH) / small_signal);
   endtask
 
   task automatic test_two_tone(input bit alt, input real iip3_dbm);

@@ -18,15 +18,15 @@ def tool(name):
 def build_icarus(tree):
     image = tree / "build" / "tb_snapbalun.vvp"
     image.parent.mkdir(parents=True, exist_ok=True)
-    subprocess.run([tool("iverilog"), "-g2012", "-s", "tb_snapbalun", "-o", str(image), *SOURCES],
-                   cwd=tree, check=True)
+    subprocess.run([tool("iverilog"), "-g2012", "-I", "model", "-s", "tb_snapbalun", "-o", str(image),
+                    *SOURCES], cwd=tree, check=True)
     return [tool("vvp"), "-n", str(image)]
 
 
 def build_verilator(tree):
     folder = tree / "build" / "verilator"
     folder.mkdir(parents=True)
-    subprocess.run([tool("verilator"), "--binary", "-j", "2", "--Mdir", str(folder),
+    subprocess.run([tool("verilator"), "--binary", "-j", "2", "-Imodel", "--Mdir", str(folder),
                     "--top-module", "tb_snapbalun", *SOURCES],
                    cwd=tree, check=True, stdout=subprocess.DEVNULL)
     return [str(folder / "Vtb_snapbalun")]

@@ -393,7 +393,7 @@ def run_model(parameters):
     overrides = []
     for name in MODEL_PARAMETERS:
         overrides += ["-P", f"model_sweep.{name}={parameters[name]:.9g}"]
-    compile_command = ["iverilog", "-g2012", "-s", "model_sweep", *overrides, "-o", "model.vvp",
+    compile_command = ["iverilog", "-g2012", "-I", f"{root}/model", "-s", "model_sweep", *overrides, "-o", "model.vvp",
                        f"{root}/model/snapbalun.sv", f"{root}/model/sweep.sv"]
     with open("model.log", "w") as log:
         for command in (compile_command, ["vvp", "-n", "model.vvp"]):
