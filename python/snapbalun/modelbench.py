@@ -7,7 +7,9 @@ import sys
 
 import numpy as np
 
-from snapbalun import noise
+from snapbalun import noise, wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 CENTRE_HZ = 2.44e9
 BAND_HZ = (2.400e9, 2.4835e9)
@@ -116,13 +118,12 @@ def core_blocks(netlist_path):
 # DECK TEXT
 
 def includes(title, blocks):
-    root = os.environ["SNAPBALUN_ROOT"]
     return [
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {root}/spice/snapbalun.spice",
-        f".include {root}/tb/mixer_load.spice",
+        f".include {ROOT}/spice/snapbalun.spice",
+        f".include {ROOT}/tb/mixer_load.spice",
         blocks.text,
     ]
 
@@ -183,7 +184,7 @@ def feed_loads(path):
 
 
 def feeds(pins):
-    loads = feed_loads(os.path.join(os.environ["SNAPBALUN_ROOT"], "spice", "snapbalun.spice"))
+    loads = feed_loads(os.path.join(ROOT, "spice", "snapbalun.spice"))
     missing = [pin for pin in pins if pin not in loads]
     if missing:
         raise BenchError(f"passives places no wire load on {', '.join(missing)}")
@@ -196,7 +197,7 @@ def lna_deck(blocks, source_impedance, with_noise):
               "Vs sp sn dc 0 ac 1", "Ecm sn 0 sp 0 -1"]
     lines += series_impedance("zsp", "sp", "s1", source_impedance / 2, CENTRE_HZ)
     lines += series_impedance("zsn", "sn", "s2", source_impedance / 2, CENTRE_HZ)
-    lines += ["", "* LNA, COILS, LOAD AND THE CORE'S PIN CAPACITANCE",
+    lines += ["", "* LNA, COILS, LOAD AND FEED WIRE LOADS",
               f"Xlna s1 s2 outp outn srcp srcn vlna vcas vdd 0 {blocks.lna}",
               "Xls_p srcp 0 0 coil l={l_degeneration}",
               "Xls_n srcn 0 0 coil l={l_degeneration}",
@@ -337,23 +338,23 @@ def complex_value(values, deck, name):
     return complex(real, imag)
 
 
-def read_complex(path):
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape != (BAND_POINTS, 3) or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: expected {BAND_POINTS} finite rows of frequency, real, imaginary")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+def read_band(path, name):
+    frequency, columns = wrdata.read(path, [name], complex_values=True)
+    if len(frequency) != BAND_POINTS:
+        raise BenchError(f"{path}: expected {BAND_POINTS} points, found {len(frequency)}")
+    return frequency, columns[name]
 
 
 # REDUCTIONS
 
 def third_order_amplitude(path, operating_point):
     """Gate-source amplitude at the input device's intercept, sqrt(4/3 |gm1/gm3|), from Id(Vgs)."""
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[0] < 50 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: unread transfer sweep")
-    voltage = table[:, 0] - operating_point
+    gate, columns = wrdata.read(path, ["id_side"], complex_values=False)
+    if len(gate) < 50:
+        raise BenchError(f"{path}: {len(gate)} points in the transfer sweep")
+    voltage = gate - operating_point
     window = np.abs(voltage) <= 0.06
-    coefficients = np.polynomial.polynomial.polyfit(voltage[window], table[window, 1], 7)
+    coefficients = np.polynomial.polynomial.polyfit(voltage[window], columns["id_side"][window], 7)
     gm1, gm3 = coefficients[1], coefficients[3]
     if gm1 <= 0 or gm3 == 0:
         raise BenchError(f"{path}: gm1 {gm1:.4g}, gm3 {gm3:.4g}")
@@ -389,12 +390,11 @@ def db10(value):
 # MODEL
 
 def run_model(parameters):
-    root = os.environ["SNAPBALUN_ROOT"]
     overrides = []
     for name in MODEL_PARAMETERS:
         overrides += ["-P", f"model_sweep.{name}={parameters[name]:.9g}"]
-    compile_command = ["iverilog", "-g2012", "-I", f"{root}/model", "-s", "model_sweep", *overrides, "-o", "model.vvp",
-                       f"{root}/model/snapbalun.sv", f"{root}/model/sweep.sv"]
+    compile_command = ["iverilog", "-g2012", "-I", f"{ROOT}/model", "-s", "model_sweep", *overrides, "-o", "model.vvp",
+                       f"{ROOT}/model/snapbalun.sv", f"{ROOT}/model/sweep.sv"]
     with open("model.log", "w") as log:
         for command in (compile_command, ["vvp", "-n", "model.vvp"]):
             log.write(" ".join(command) + "\n")
@@ -424,7 +424,6 @@ def run_model(parameters):
 
 def main():
     os.environ.setdefault("OMP_NUM_THREADS", "1")
-    os.environ["SNAPBALUN_ROOT"] = os.getcwd()
     blocks, dropped_ff = core_blocks(os.environ["SIGNOFF_NETLIST"])
     os.chdir(os.environ["SIGNOFF_DIR"])
 
@@ -461,8 +460,8 @@ def main():
     iip3_dbm = db10(emf_intercept ** 2 / (8 * SOURCE_OHM) * 1e3)
 
     # BAND SHAPE OF THE BLOCKS' PRODUCT
-    frequency, g_hb_band = read_complex("balun_band.dat")
-    frequency_lna, g_lna_band = read_complex("lna_band.dat")
+    frequency, g_hb_band = read_band("balun_band.dat", "g_hb")
+    frequency_lna, g_lna_band = read_band("lna_band.dat", "g_lna")
     if not np.allclose(frequency, frequency_lna):
         raise BenchError("the balun and LNA runs have other frequency points")
     peak_hz, q_band = band_shape(frequency, g_hb_band * g_lna_band)
