@@ -281,6 +281,15 @@ def limit_text(row, unit):
     return f"at most {row['max']:g}{unit}"
 
 
+def simple_table(header, body):
+    """An rst simple table of rows of cells, the header row first."""
+    widths = [max(len(cells[i]) for cells in [header] + body) for i in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [" ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+             for cells in [header] + body]
+    return [rule, lines[0], rule] + lines[1:] + [rule]
+
+
 def results(values_csv, settings):
     worst = worst_of(values_csv, settings)
     header = ["Row", "Limit", "Worst", "Where", "Margin", "Netlist", "Status"]
@@ -293,11 +302,7 @@ def results(values_csv, settings):
             status = f"stretch, {status}"
         body.append([name, limit_text(row, unit), f"{value + 0.0:.4g}", where, f"{slack + 0.0:.3g}",
                      netlist(row), status])
-    widths = [max(len(cells[i]) for cells in [header] + body) for i in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [" ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-             for cells in [header] + body]
-    return [rule, lines[0], rule] + lines[1:] + [rule]
+    return simple_table(header, body)
 
 
 MODEL_FIGURES = [
@@ -327,11 +332,7 @@ def model_table(folders):
     body = [[label] + [f"{printed_figure(bench_file(folders, 'model', c, 'command.log'), name):.4g}"
                        for c in CORNERS]
             for name, label in MODEL_FIGURES]
-    widths = [max(len(cells[i]) for cells in [header] + body) for i in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [" ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-             for cells in [header] + body]
-    return [rule, lines[0], rule] + lines[1:] + [rule]
+    return simple_table(header, body)
 
 
 def write_generated(path, source, lines):
