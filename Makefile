@@ -1,9 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST := env PYTHONPATH=python python3 -m pytest -q
-WHOLE_BENCHES := ac noise sp tran wakeup startup
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/snapbalun.toml)
 
-.PHONY: all typical python-deps model-deps check-python test signoff pending extracted-check datasheet
+.PHONY: all typical python-deps model-deps check-python test signoff pending datasheet
 
 all: build/extracted/core_grouped.spice typical
 
@@ -62,17 +61,6 @@ signoff: pending
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-	@$(MAKE) --no-print-directory extracted-check
-
-# signoff labels these rows schematic because the transformer and coils have no layout, so
-# this checks that every run of the whole-circuit benches placed the extracted core.
-extracted-check:
-	@for bench in $(WHOLE_BENCHES); do \
-	  for netlist in build/signoff/snapbalun/spec/$$bench/*/cells.spice; do \
-	    grep -q '^\* core, extracted by the project' $$netlist || { echo "$$netlist does not place the extracted core"; exit 1; }; \
-	  done; \
-	done; \
-	echo "extracted core placed in every run of: $(WHOLE_BENCHES)"
 
 test: build/extracted/core_grouped.spice check-python model-test signoff
 

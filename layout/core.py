@@ -32,6 +32,8 @@ SIZES = {
     "Mplna": ("pmos", 4.55, 1, 1, 16),
     "Mpcas": ("pmos", 5, 1, 1, 2),
     "Mptail": ("pmos", 5, 1, 1, 2),
+    "Mpilo": ("pmos", 5, 1, 1, 4),
+    "Mpisw": ("pmos", 5, 1, 1, 4),
     "M1rep": ("nmos", 37.5, 0.13, 5, 1),
     "M2stack": ("nmos", 5, 0.13, 1, 1),
     "M2rep": ("nmos", 5, 0.13, 1, 1),
@@ -49,6 +51,9 @@ SIZES = {
     "Rcas": ("rppd", 1, 80, 0, 1),
     "Ccas": ("cmim", 30, 30, 0, 1),
     "Moff": ("nmos", 1, 0.13, 1, 1),
+    "Mofflna": ("nmos", 2, 0.13, 1, 1),
+    "Mholdn": ("nmos", 2, 0.13, 1, 1),
+    "Mholdp": ("pmos", 1, 2, 1, 1),
     # aux pair
     "M1": ("nmos", 25, 0.13, 5, 6),
     "Cin1": ("cmim", 68.31, 68.31, 0, 1),
@@ -59,7 +64,7 @@ SIZES = {
     "Cin2": ("cmim", 68.31, 68.31, 0, 1),
     "Rb": ("rhigh", 1, 2.2, 0, 1),
     # lna
-    "Cc": ("cmim", 129.1, 129.1, 0, 3),
+    "Cc": ("cmim", 109.54, 109.54, 0, 3),
     "Rbias": ("rppd", 1, 5.9, 0, 1),
     "M3": ("nmos", 40, 0.13, 8, 15),
     "Cex": ("cmim", 30.55, 30.55, 0, 1),
@@ -256,7 +261,7 @@ class Cap:
 # above it; a cap band leads its plates down into the channel below it. Nets met in more
 # than one channel get a Metal5 trunk on the left, where the ports are labelled.
 
-PORTS = ["rfin", "s1", "s2", "outp", "outn", "srcp", "srcn", "iref", "pd", "vdd", "gnd"]
+PORTS = ["rfin", "s1", "s2", "outp", "outn", "srcp", "srcn", "iref", "pd", "ilo", "isw", "vdd", "gnd"]
 
 
 def mos_list(*entries):
@@ -294,7 +299,8 @@ def mirror_rows():
     pairs spread evenly along the lower row, and the upper row is the lower one turned about
     the centre."""
     legs = [("Mplna", "vlna pgate vdd"), ("Mpaux", "drep pgate vdd"), ("Mpdiode", "pgate pgate vdd"),
-            ("Mpcas", "vcas pgate vdd"), ("Mptail", "tail pgate vdd")]
+            ("Mpcas", "vcas pgate vdd"), ("Mptail", "tail pgate vdd"), ("Mpilo", "ilo pgate vdd"),
+            ("Mpisw", "isw pgate vdd")]
     slots = []
     for name, nets in legs:
         if SIZES[name][4] % 2:
@@ -317,7 +323,8 @@ def floorplan():
                       ("Moff", "drep off gnd"), ("Mla", "ma ma gnd"), ("Mlb", "vaux ma gnd"),
                       ("Mstart", "vdd drep vaux"), ("Moff", "vaux off gnd"), ("Moff", "tail off gnd"),
                       ("M5rep", "vlna vcas mrep"), ("M3rep", "mrep vlna gnd"), ("Moff", "mrep off gnd"),
-                      ("Moff", "vlna off gnd"), ("M5cas", "vcas vcas xcas"), ("Moff", "vcas off gnd"))
+                      ("Mofflna", "vlna hold gnd"), ("M5cas", "vcas vcas xcas"), ("Moff", "vcas off gnd"),
+                      ("Mholdn", "hold vcas gnd"))
     aux_n = mos_list(("MN", "g1 off gnd"), ("M1", "vdd g1 s1"), ("M2", "s2 g2 gnd"))
     aux_n += [Res("Rg", ["g1", "gt"]), Res("Rb", ["g2", "vaux"])]
     lna_n = interleaved(("M3", "dp gp srcp"), ("M3", "dn gn srcn"), SIZES["M3"][4])
@@ -332,7 +339,8 @@ def floorplan():
 
     lower, upper = mirror_rows()
     pmos_extra = mos_list(("Mina", "ma drep tail"), ("Minb", "vaux srep tail"), ("Minvp1", "pdb pd vdd"),
-                          ("Minvp2", "off pdb vdd"), ("Mpoff", "pgate pdb vdd"), ("MP", "gt off vdd"))
+                          ("Minvp2", "off pdb vdd"), ("Mpoff", "pgate pdb vdd"), ("MP", "gt off vdd"),
+                          ("Mholdp", "hold vcas vdd"))
     resistors = [Res("Rref", ["iref", "bref"]), Res("Raux", ["zaux", "gnd"]), Res("Rcas", ["xcas", "gnd"])]
 
     return [

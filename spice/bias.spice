@@ -1,4 +1,4 @@
-.subckt bias iref pd vaux vauxrep vlna vcas off vdd gnd
+.subckt bias iref pd vaux vauxrep vlna vcas off ilo isw vdd gnd
 
 * POWER-DOWN LOGIC
 XMinvn1 pdb pd gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
@@ -23,6 +23,8 @@ XMpaux drep pgate vdd vdd sg13_lv_pmos w=30u l=1u ng=6         ; 75 uA, one M2 f
 XMplna vlna pgate vdd vdd sg13_lv_pmos w=72.8u l=1u ng=16      ; 182 uA, sets 2.8 mA a side at tt with M5rep
 XMpcas vcas pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2         ; 25 uA
 XMptail tail pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2        ; 25 uA
+XMpilo ilo pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4         ; 50 uA to the LO path
+XMpisw isw pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4         ; 50 uA to the switch drive
 
 * AUX REPLICA
 * M1rep (M1's density) over one M2 finger at 75 uA, so srep is the s2 level.
@@ -49,7 +51,7 @@ XRaux zaux gnd gnd rppd w=2u l=3.85u                           ; 500 ohm, zero f
 XMstart vdd drep vaux gnd sg13_lv_nmos w=2u l=0.5u ng=1        ; sized so vaux reaches its level within 0.4 us
 
 * LNA REPLICA
-* The vlna leg carries 182 uA because it must charge both LNA gates (about 28 pF each)
+* The vlna leg carries 182 uA because it must charge both LNA gates (about 21 pF each)
 * after pd falls, and at 50 uA that slewing alone took 0.4 us.
 * M5rep runs at about 1.7 times M5's current density, so M3rep sits a little below M3's drain
 * voltage. Over the CI and crossing corners this holds the LNA current within 2.65 to 2.92 mA,
@@ -65,10 +67,17 @@ XM5cas vcas vcas xcas gnd sg13_lv_nmos w=5u l=0.13u ng=1
 XRcas xcas gnd gnd rppd w=1u l=80u                             ; 20.7 kohm, M3 about 0.15 V above Vdsat
 XCcas vcas gnd cap_cmim w=30u l=30u                            ; 1.35 pF
 
+* VLNA RELEASE
+* vlna is held at gnd after pd falls until vcas has risen. M5rep is off while vcas is low, so
+* the vlna leg would lift the LNA gates towards vdd, and the pair drew 2.2 to 2.7 times its
+* settled current once the cascodes turned on.
+XMholdp hold vcas vdd vdd sg13_lv_pmos w=1u l=2u ng=1          ; weak, so hold sits at gnd with vcas up at ff_cold
+XMholdn hold vcas gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+
 * CLAMPS WHILE POWERED DOWN
 * srep and xsink float, so that M1rep and Msinkc leak through a stack and not across the whole supply.
 XMoffaux vaux off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
-XMofflna vlna off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+XMofflna vlna hold gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1      ; also holds vlna until vcas is up
 XMoffcas vcas off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMoffd drep off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMoffm mrep off gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,12 +1,14 @@
 .subckt lna inp inn outp outn srcp srcn vlna vcas vdd gnd
 
 * INPUT COUPLING
-XCcp inp gp cap_cmim w=129.1u l=129.1u  ; 25 pF, its reactance tunes the secondary loop
-XCcn inn gn cap_cmim w=129.1u l=129.1u  ; 25 pF
+XCcp inp gp cap_cmim w=109.54u l=109.54u  ; 18 pF, the least that holds S11 at ff_cold
+XCcn inn gn cap_cmim w=109.54u l=109.54u  ; 18 pF
 
 * GATE BIAS
-* Each gate carries about 28 pF (Cc + Cex + Cgg). The supply current settles only once the
-* gate is within a millivolt or so, so the time constant is kept near 45 ns.
+* Each gate carries about 21 pF (Cc + Cex + Cgg). The supply current settles only once the
+* gate is within a millivolt or so, so the time constant is kept near 35 ns. Cc also couples
+* the slow rise of s1 and s2 after pd falls into the gates. At 25 pF that lifted the wake-up
+* peak at ff_cold to 1.6 times the settled current.
 XRbp vlna gp gnd rppd w=1u l=5.9u  ; 1.55 kohm
 XRbn vlna gn gnd rppd w=1u l=5.9u  ; 1.55 kohm
 

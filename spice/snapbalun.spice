@@ -1,7 +1,7 @@
 .param l_degeneration=1.0n l_load=8.5n
 
-.subckt snapbalun rfin outp outn iref pd vdd gnd
-Xcore rfin s1 s2 outp outn srcp srcn iref pd vdd gnd core
+.subckt snapbalun rfin outp outn iref pd ilo isw vdd gnd
+Xcore rfin s1 s2 outp outn srcp srcn iref pd ilo isw vdd gnd core
 Xpassives rfin s1 s2 outp outn srcp srcn vdd gnd passives
 .ends snapbalun
 

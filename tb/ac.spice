@@ -4,7 +4,7 @@ snapbalun ac: gain, imbalance and phase over the band
 
 Vemf emf 0 dc 0 ac 1
 Rsource emf rfin 50
-Xdut rfin outp outn iref pd vdd 0 snapbalun
+Xdut rfin outp outn iref pd ilo isw vdd 0 snapbalun
 Xmixer outp outn vdd 0 mixer_load
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u

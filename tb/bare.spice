@@ -8,7 +8,7 @@ snapbalun bare: NF of the hybrid and of the same circuit with the aux pair taken
 .subckt hybrid rfin outp outn iref pd vdd gnd
 Xaux rfin s1 s2 vaux off vdd gnd auxpair
 Xlna s1 s2 outp outn srcp srcn vlna vcas vdd gnd lna
-Xbias iref pd vaux vaux vlna vcas off vdd gnd bias
+Xbias iref pd vaux vaux vlna vcas off ilo isw vdd gnd bias
 Xwire_vaux vaux gnd cparasitic c=15f
 Xfront rfin s1 s2 outp outn srcp srcn vlna vcas off vdd gnd front
 .ends hybrid
@@ -19,7 +19,7 @@ Xfront rfin s1 s2 outp outn srcp srcn vlna vcas off vdd gnd front
 * and its wire load serve only the pair and go with it.
 .subckt bare rfin outp outn iref pd vdd gnd
 Xlna s1 s2 outp outn srcp srcn vlna vcas vdd gnd lna
-Xbias iref pd vaux vaux vlna vcas off vdd gnd bias
+Xbias iref pd vaux vaux vlna vcas off ilo isw vdd gnd bias
 Rreturn_p s1 gnd 1meg
 Rreturn_n s2 gnd 1meg
 Xfront rfin s1 s2 outp outn srcp srcn vlna vcas off vdd gnd front

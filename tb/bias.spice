@@ -12,7 +12,7 @@ Iref 0 iref dc 50u
 Vpd pd_drive 0 pulse({vdd} 0 1u 100p 100p 10u 20u)
 Rpd pd_drive pd 50                                ; 100 ps edge through 50 ohm
 
-Xdut iref pd vaux vaux vlna vcas off vdd_cell 0 bias
+Xdut iref pd vaux vaux vlna vcas off ilo isw vdd_cell 0 bias
 
 * AUX PAIR, SECONDARY AS ITS DC PATH
 Xaux tap s1 s2 vaux off vdd_aux 0 auxpair

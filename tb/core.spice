@@ -5,7 +5,7 @@ snapbalun core: supply current of the drawn core with its transformer and coils,
 
 Vemf emf 0 dc 0
 Rsource emf rfin 50
-Xdut rfin outp outn iref pd vdd 0 snapbalun
+Xdut rfin outp outn iref pd ilo isw vdd 0 snapbalun
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Vpd pdrive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)

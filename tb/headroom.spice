@@ -6,7 +6,7 @@ Vbias vdd vdd_bias 0
 Iref vdd_bias iref 50u
 Vpd pdrive 0 0
 Rpd pdrive pd 100
-Xbias iref pd vaux vaux vlna vcas off vdd_bias 0 bias
+Xbias iref pd vaux vaux vlna vcas off ilo isw vdd_bias 0 bias
 
 * BALUN, NO SIGNAL
 Rsrc rfin 0 50

@@ -22,7 +22,7 @@ Lsn s2 inn 1.29n
 Iref vdd iref dc 50u
 Vpd pdrive 0 0
 Rpd pdrive pd 100
-Xbias iref pd vaux vaux vlna vcas off vdd 0 bias
+Xbias iref pd vaux vaux vlna vcas off ilo isw vdd 0 bias
 
 * LNA, COILS AND LOAD
 Xdut inp inn outp outn srcp srcn vlna vcas vddl 0 lna

@@ -9,7 +9,7 @@ Vpd pd 0 0
 * BIAS CELL, LOOP OPENED
 * Tian's probe at the cell's edge. Vprobe closes the loop for DC and injects a voltage in
 * the first run; Iprobe injects a current into the amplifier side in the second.
-Xbias iref pd vaux vauxrep vlna vcas off vdd 0 bias
+Xbias iref pd vaux vauxrep vlna vcas off ilo isw vdd 0 bias
 Vprobe vauxrep vaux dc 0 ac 1
 Iprobe 0 vaux dc 0 ac 0
 

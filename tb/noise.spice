@@ -5,7 +5,7 @@ snapbalun noise: NF over the band, source counted at 290 K
 * the source resistor is noiseless; the reduction adds its 290 K noise
 Vemf emf 0 dc 0 ac 1
 Rsource emf rfin 50 noisy=0
-Xdut rfin outp outn iref pd vdd 0 snapbalun
+Xdut rfin outp outn iref pd ilo isw vdd 0 snapbalun
 Xmixer outp outn vdd 0 mixer_load
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u

@@ -8,7 +8,7 @@ Vport_p port_p 0 dc 0 ac 1 portnum 2 z0 50
 Vport_n port_n 0 dc 0 ac 1 portnum 3 z0 50
 Cblock_p port_p outp 10n
 Cblock_n port_n outn 10n
-Xdut rfin outp outn iref pd vdd 0 snapbalun
+Xdut rfin outp outn iref pd ilo isw vdd 0 snapbalun
 Xmixer outp outn vdd 0 mixer_load
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u

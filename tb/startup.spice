@@ -14,7 +14,7 @@ Vpd pd 0 0
 * FRONT END, NO SIGNAL
 Vemf emf 0 dc 0
 Rsource emf rfin 50
-Xdut rfin outp outn iref pd vdd 0 snapbalun
+Xdut rfin outp outn iref pd ilo isw vdd 0 snapbalun
 Xmixer outp outn vdd 0 mixer_load
 
 .control

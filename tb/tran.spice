@@ -5,7 +5,7 @@ snapbalun tran: 2.44 GHz tone after power-down is released
 * 1 mV EMF tone, small enough to stay linear at the output
 Vemf emf 0 dc 0 sin(0 1m 2.44g 0 0)
 Rsource emf rfin 50
-Xdut rfin outp outn iref pd vdd 0 snapbalun
+Xdut rfin outp outn iref pd ilo isw vdd 0 snapbalun
 Xmixer outp outn vdd 0 mixer_load
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u

@@ -6,7 +6,7 @@ import pytest
 from snapbalun import modelbench
 
 EXTRACTED = """* core, extracted by the project
-.subckt core rfin s1 s2 outp outn srcp srcn iref pd vdd gnd
+.subckt core rfin s1 s2 outp outn srcp srcn iref pd ilo isw vdd gnd
 Cw0 gnd rfin 2e-14
 Cw1 gnd s1 5e-14
 Cw2 s1 s2 2.6e-14
@@ -61,7 +61,7 @@ def test_split_refuses_a_device_across_blocks(tmp_path):
 
 
 def test_schematic_core_keeps_the_cells(tmp_path):
-    text = ".subckt core rfin s1 s2 outp outn srcp srcn iref pd vdd gnd\n" \
+    text = ".subckt core rfin s1 s2 outp outn srcp srcn iref pd ilo isw vdd gnd\n" \
            "Xaux rfin s1 s2 vaux off vdd gnd auxpair\n.ends core\n"
     blocks, dropped_ff = modelbench.core_blocks(write(tmp_path, text))
     assert blocks is modelbench.SCHEMATIC_BLOCKS and dropped_ff == 0

@@ -42,7 +42,7 @@ SCHEMATIC_BLOCKS = Blocks("auxpair", "lna", "bias", "gp")
 BLOCK_PORTS = {
     "aux": "tap s1 s2 vaux off vdd gnd",
     "lna": "s1 s2 outp outn srcp srcn vlna vcas vdd gnd",
-    "bias": "iref pd vaux vlna vcas off vdd gnd",
+    "bias": "iref pd vaux vlna vcas off ilo isw vdd gnd",
 }
 LNA_PINS = ("s1", "s2", "srcp", "srcn", "outp", "outn")
 
@@ -136,7 +136,7 @@ def preamble(title, blocks):
         "Iref vdd iref 50u",
         "Vpd pdrive 0 0",
         "Rpd pdrive pd 100",
-        f"Xbias iref pd {bias_ports} vlna vcas off vdd 0 {blocks.bias}",
+        f"Xbias iref pd {bias_ports} vlna vcas off ilo isw vdd 0 {blocks.bias}",
         "",
     ])
 
@@ -264,7 +264,7 @@ def whole_deck():
     return "\n".join(includes("Whole front end from the 50 ohm EMF into the mixer load", SCHEMATIC_BLOCKS) + [
         "Vemf emf 0 dc 0 ac 1",
         f"Rsource emf rfin {SOURCE_OHM} noisy=0",
-        "Xdut rfin outp outn iref pd vdd 0 snapbalun",
+        "Xdut rfin outp outn iref pd ilo isw vdd 0 snapbalun",
         "Xmixer outp outn vdd 0 mixer_load",
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref 50u",
