@@ -74,3 +74,9 @@ datasheet: build/extracted/core_grouped.spice python-deps model-deps
 .PHONY: crossings
 crossings:
 	crossings/run.sh
+
+# A transistor two-tone of the front end into the mixer load at tt, outside CI (about 15 minutes
+# on one core)
+.PHONY: twotone
+twotone: build/extracted/core_grouped.spice python-deps
+	signoff sim twotone/twotone.toml twotone --corner tt --out build/twotone -j 1

@@ -104,9 +104,17 @@ The model takes IIP3 from the LNA's input device. The model bench sweeps the dev
 around its operating point, fits Id(Vgs), and takes the gate-source amplitude at the intercept as
 sqrt(4/3 gm1/gm3). The voltage gain from the source EMF to that gate-source voltage, from the block
 runs, refers it to the antenna port as available power. This gives an input IIP3 of 5.3 dBm at
-ff_cold to 8.3 dBm at ss_hot (model bench). The estimate leaves out the aux pair's own distortion and
-the cascode, and no two-tone transient of the transistors was run to check it. The published balun
-alone measured +23 dBm; here the LNA's input device sets the figure.
+ff_cold to 8.3 dBm at ss_hot, and 5.8 dBm at tt (model bench). The estimate leaves out the aux pair's
+own distortion and the cascode. The published balun alone measured +23 dBm; here the LNA's input
+device sets the figure.
+
+``make twotone`` runs a two-tone transient of the transistors at tt (extracted core, lumped
+transformer and coils, into the mixer load). Tones at 2.44 and 2.45 GHz from -30 to -20 dBm each give
+third-order products at 2.43 and 2.46 GHz with a slope of 3 and an input IIP3 of 3.2 dBm, with 19.5 dB
+of gain (run of 2026-12-24). The gm3 estimate is 2.6 dB above the transistors at tt, and the aux pair
+and the cascode, which it leaves out, are the likely cause; no run has split the two. The model keeps
+the estimate, because CI can make it at every corner, so the chip's simulations should allow 2.6 dB
+less IIP3 than the model's parameter.
 
 Model
 -----

@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from snapbalun import noise, sparams, wrdata
+from snapbalun.twotone import intercept
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
@@ -99,25 +100,6 @@ def two_port(path):
     s = np.stack([columns[name] for name in sparams.PORT_NAMES], axis=1).reshape(-1, 3, 3)
     mask = wrdata.in_band(frequency, *SPAN)
     return frequency[mask], sparams.mixed_mode(frequency[mask], s[mask])
-
-
-def intercept(pin, fund, im3, low_span_db=10.0):
-    """IIP3 and the two lines' offsets, from the lowest low_span_db of input power.
-
-    Lines of slope 1 and 3 are fitted there. The fit is refused when the points stray from
-    those slopes, since compression or a numerical floor would move the intercept.
-    """
-    low = pin <= pin[0] + low_span_db
-    if np.count_nonzero(low) < 2:
-        raise ValueError(f"fewer than two two-tone points within {low_span_db} dB of the lowest")
-    fund_slope = np.polyfit(pin[low], fund[low], 1)[0]
-    im3_slope = np.polyfit(pin[low], im3[low], 1)[0]
-    if abs(fund_slope - 1) > 0.05 or abs(im3_slope - 3) > 0.15:
-        raise ValueError(f"low-power slopes {fund_slope:.3f} and {im3_slope:.3f}, "
-                         "not 1 and 3, so IIP3 can't be extrapolated")
-    fund_offset = float(np.mean(fund[low] - pin[low]))
-    im3_offset = float(np.mean(im3[low] - 3 * pin[low]))
-    return (fund_offset - im3_offset) / 2, fund_offset, im3_offset
 
 
 def load(folders):
