@@ -208,3 +208,107 @@ that gave it.
        layout is drawn to both rules by construction. The item stays in
        ``signoff/pending``, so no release can be cut while it stands.
      - ``drc`` check of ``signoff/core.toml``
+
+Review of the drawn front end and of the receiver plan
+------------------------------------------------------
+
+The drawn front end was read and run (``.ci/run`` in a fresh clone, the benches at tt and ss_cold),
+and the receiver plan was read with the front end's netlists and the kit's Liberty files. V8 to V12
+concern the front end, V13 to V19 the receiver. The figures in the fourth column come from the runs
+named there, all of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V8
+     - The whole-circuit rows read "on the schematic" although their benches ran the
+       extracted core, because the transformer and coils were listed as cells without
+       layout.
+     - serious
+     - The transformer and coils are model files in the configuration's include. The
+       noise bench at tt prints "row nf, met: 3.8602 dB" on the extracted core. The
+       project's own check that the benches placed the extraction and its pending row
+       are gone.
+     - every whole-circuit row of ``signoff/snapbalun.toml``
+   * - V9
+     - The NF drop against the bare transformer cannot reach 1.0 dB, because the aux
+       path leads the transformer path by 56 to 72 degrees whatever the pair's size.
+     - serious
+     - The locked row carries out_of_reach with the three attempts and the analysis. It
+       stays printed and listed with 0.175 dB.
+     - ``bare`` bench, row nf_vs_bare
+   * - V10
+     - At ss_cold the supply current peaked at 2.7 times its settled value some 100 ns
+       after pd fell.
+     - minor
+     - vlna is held at gnd until vcas has risen, and Cc is smaller. The peak is 1.09 to
+       1.38 times the settled current (``wakeup`` bench on the extracted core, dev runs).
+     - ``wakeup`` bench, row wakeup_peak
+   * - V11
+     - Cc was 25 pF a side, a fifth of the core, for 2.6 ohm of reactance.
+     - minor
+     - Cc is 18 pF, the smallest that holds S11 at ff_cold on the extraction (-7.09 dB).
+       The core went from 162,255 to 150,610 um2 with the new bias legs included.
+     - ``sp`` bench, row s11; ``core.area_um2`` of ``signoff/core.toml``
+   * - V12
+     - The model on cases it was not tuned on (A_XF 0.5, a 0.9, phi 40 degrees).
+     - none
+     - No fault: 0.8929 and 3.757 dB, as computed apart.
+     - ``make model-test``
+   * - V13
+     - At ss_cold a fixed vcm leaves the switch 0.1 V of overdrive and Rsw near 260 ohm,
+       and about 50 ohm at ff_cold.
+     - serious
+     - A replica switch with its gate at vdd carries 50 uA from the bias cell's isw leg
+       and sets vcm, open loop, so no loop rows are needed. vcm moves from 0.26 V
+       (ss_cold) to 0.56 V (ff_cold), and Rsw reads 92 to 108 ohm.
+     - ``swdrive`` bench, row rsw
+   * - V14
+     - A receiver transient with moving LO edges needs steps of a few ps and would take
+       20 to 60 minutes a corner.
+     - serious
+     - One ``rx`` run a corner gives every receiver row from a 200 ns record that holds
+       whole periods of 5 MHz, the LO and the tone. At 5 ps steps it takes 344 to 528 s
+       of CPU time a run on the schematic, within the 10 minute target.
+     - ``rx`` bench; the CI budget in the README
+   * - V15
+     - outp and outn share the four baseband nodes, so 10 kohm a node shows each side
+       4.05 kohm, not 2.03 kohm.
+     - minor
+     - The node is 5.0 kohm (filter input in parallel with the bias resistor to vcm),
+       derived in ``spice/mixer.spice``.
+     - ``rx`` bench, row mixer_zin
+   * - V16
+     - Static CMOS latches cannot toggle at 4.967 GHz, and a mirrored tail has no room at
+       ss_cold.
+     - minor
+     - CML latches with no tail and the clock pairs' sources at gnd. They divide in order
+       from 4.80 to 4.967 GHz at every corner. At 5.5 GHz the level shifters fail at the
+       ss corners, and that row is listed.
+     - ``lo`` bench, row lo_divides
+   * - V17
+     - The LO path's power is 2.7 to 3.6 mW, over the first plan's 3 mW.
+     - minor
+     - The rows are 4 mW for the LO path and 12 mW for the receiver. The LO path reads
+       4.74 mW at tt. lo_power is listed with three attempts, and rx_power
+       (12.57 mW) with it.
+     - ``lo`` and ``rx`` benches, rows lo_power and rx_power
+   * - V18
+     - A 90/270 exchange inside the lo cell stops reaching the netlist once the cell is
+       drawn.
+     - minor
+     - The fault lo_order exchanges lo90 and lo270 on the mixer's instance line in
+       ``spice/receiver.spice``. It turns iq_phase to 180 degrees.
+     - fault lo_order, row iq_phase
+   * - V19
+     - Overlap judged at vdd/2 fails on crossings that never conduct and passes real gaps.
+     - minor
+     - lo_overlap and the pulse edges are taken at vcm + Vth, with Vth read from the
+       mixer's switch at each corner (0.77 V at ss_hot to 1.01 V at ff_cold).
+     - ``lo`` bench, rows lo_overlap and lo_quadrature

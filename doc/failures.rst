@@ -497,3 +497,157 @@ each with the schematic and the regrouped extraction changed together (dev runs 
 None reaches 5.5 dB, and the two that come near it break S11 at the crossing, as the same levers do
 at ff_cold on the CI corners. The specification defines the windings and coils at Q 8, so the case
 stays listed.
+
+Supply surge after pd falls
+---------------------------
+
+The ``wakeup`` bench on the extracted core, with the new ``wakeup_peak`` row, read a supply peak of
+2.22 (tt) to 3.75 (ff_cold) times the settled current, 16.5 mA against 6.1 mA at ss_cold (dev runs,
+2026-12-24). The vlna replica's cascode M5rep takes its gate from vcas, which rises slowly. Until
+vcas is up the replica sinks nothing, so the 182 uA leg charges vlna and both LNA gates to about
+1.0 V, and M3/M4 conduct hard once the cascodes turn on, until the gates discharge.
+
+Fix: an inverter on vcas (Mholdp, Mholdn) drives Mofflna, which now holds vlna at gnd in power-down
+and until vcas has risen. This left 1.62 at ff_cold, where the slow rise of s1 and s2 after the
+gates are biased coupled through Cc into the LNA gates (+42 mV). With Cc cut to 18 pF the peak is
+1.09 (ss_cold) to 1.38 (ff_cold), the wake-up 555 ns and the bias settling 539 ns at worst.
+
+Cc held by S11 at ff_cold
+-------------------------
+
+Cc was 25 pF a side, about a fifth of the core, for 2.6 ohm of reactance. Its series reactance still
+detunes the input match, so S11 at ff_cold on the extracted core sets the floor (``sp`` bench, dev
+runs of 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc (pF)
+     - 25
+     - 20
+     - 18
+     - 16.8
+     - 15
+     - 10
+     - 5
+   * - S11 at ff_cold (dB)
+     - -7.62
+     - -7.27
+     - -7.09
+     - -6.94
+     - -6.73
+     - -5.87
+     - -3.93
+
+At tt 10 pF already fails (-6.99 dB). Cc is 18 pF, with 0.09 dB of margin on S11 at ff_cold. The core
+went from 162,255 um2 to 168,729 um2 with the two new bias legs and the wake-up hold at 25 pF, and to
+150,610 um2 with Cc at 18 pF (``core.area_um2`` of ``signoff/core.toml``). The phase error, a stretch
+row, moved from 5.50 to 5.58 degrees at ff_cold.
+
+Power-down leakage read as a missing prefix
+-------------------------------------------
+
+At ss_cold the power-down current is 0.16 pA, which ``signoff`` took for a figure lacking its unit's
+prefix, so the row read as not measured. The committed bias cell gives the same 0.13 pA. The ``bias``
+bench now lists ``i_pd_ua`` in ``as_printed``.
+
+LO path: CMOS stages after the CML divider
+------------------------------------------
+
+The LO path's first cut followed the CML latches with a self-biased inverter. At ss_cold and 1.08 V
+it idled at 0.546 V with 1.8 uA, both devices below threshold, its gain at 2.44 GHz was about 1 and
+the phases stuck (dev bench, ss_cold). Inverters DC-coupled to the latches gave narrow pulses at tt,
+because the duty cycle followed where the inverter's threshold met the slow edge. A tailless NMOS pair
+into a PMOS mirror fixed the gain, but its duty cycle moved from 47% at tt (1:1 mirror) to 54 to 60%
+(1:2), which made 33 to 36% pulses and 80 overlaps at tt. Weak cross-coupled inverters at three
+levels after the mirror now switch the true and complement outputs together and hold the phases at
+52 to 55% at every corner.
+
+LO path: runt pulses at ss_cold
+-------------------------------
+
+A 100 ps pulse formed by the NAND of adjacent phases and passed through three inverters reached only
+0.44 to 0.51 V at ss_cold, below the switches' conduction threshold vcm + Vth of 0.78 V. The first
+``lo`` bench judged pulses at mid-swing and passed them, so it now takes every edge at vcm + Vth, read
+from the mixer's switch at each corner. The pulse is now formed just before the last driver, by a NAND
+with an 8u/8u NMOS stack. A 6u stack still peaked at 0.76 V.
+
+LO path: current in power-down
+------------------------------
+
+With pd high the converter pairs' inputs rest at vdd, so their mirror diodes fed the rest pull-downs
+and the LO path drew 343 uA at tt. A 24u PMOS head on the mirrors cuts it to 0.20 uA. An 8u head
+starved the mirrors and stopped the division at both ss corners.
+
+LO path: settling and the start state
+-------------------------------------
+
+A 3 ns settle was too short at ss_hot, where the period of the pulses spread by up to 2.4%, so the
+``lo`` bench settles for 10 ns before its 20 judged LO periods. With the whole front end placed in
+that bench the ss_cold operating point failed (timestep too small at the LNA's coupling capacitor),
+so the bench places the bias cell alone, and the level shifters' latches get an .ic that matches the
+divider's start.
+
+LO path power
+-------------
+
+The ``lo`` bench reads 4.74 mW at tt against the 4 mW row (2026-12-24, schematic). Three attempts:
+
+- a half-size CML-to-CMOS converter with a weaker NAND gave 4.25 mW, and neither ss corner divided;
+- a 6u/4u NAND with a 12u driver gave 4.42 mW, and the ss_cold pulse peaked at 0.51 V;
+- the final cell gives 4.74 mW, with every pulse above vcm + Vth at every corner.
+
+On the second cell at tt the level shifters drew 1.45 mA, the NANDs 0.56 mA, the vdrv drivers about
+0.85 mA, the latches 0.44 mA and the input buffer 0.31 mA. About 0.5 mA of the level shifters' share
+is the pairs' static current. The rest is set by the switch gates and the fan-out of 2. The row stays
+listed with 4.74 mW.
+
+LO path at 5.5 GHz and under mismatch
+-------------------------------------
+
+At 5.5 GHz the divider still divides at ss_cold and ss_hot (latch period 364 ps at ss_cold), but the
+level shifters' phases reach 61% duty cycle, and the four outputs sit at 0.86 to 1.12 V together, so
+``lo_divides`` reads 0 there. The CI band, 4.80 to 4.967 GHz, divides in order at every corner. Under
+mismatch at tt the pulse centres stray by 1.30 to 7.04 degrees (20 samples, 7 over the 3 degree row).
+A first cell reached 11.6 degrees. The 1u converter pairs and 0.3u keepers at slow input edges are the
+likely cause; larger devices there were not yet tried. Both rows stay listed.
+
+Mixer input resistance follows the LO pulses
+--------------------------------------------
+
+The ``rx`` bench reads the real mixer's parallel input resistance from the current through Cm. With
+a stand-in LO at tt it gave 529 ohm with 5 ps edges and 739 ohm with 25 ps edges. With the LO cells
+of the session it read 568 ohm at tt (an early cell whose pulses overlapped at ff_cold), then 1009
+and 1061 ohm as the pulses were narrowed to clear the overlap, and 2226 ohm at ss_cold, against the
+row's 363 to 675 ohm (dev runs on the schematic, 2026-12-24). The switches conduct only while the
+pulse is above vcm + Vth, which is 23% of the period at tt and 10 to 13% at ss_cold, so each RF side
+sees the baseband for less of the period than mixer_load assumes. Attempts on the mixer side:
+
+- baseband capacitors cut from 1.5 to 0.5 pF: 1056 ohm at ff_cold, no clear change;
+- a narrower replica switch (0.75 um for 0.9 um), which lowers vcm by about 27 mV: 1009 to 891 ohm
+  at tt and 2226 to 1934 ohm at ss_cold, not adopted because it moves Rsw toward its 130 ohm bound.
+
+The remedy lies in the LO path, with pulses that nearly abut at vcm + Vth at every corner, and it
+trades against lo_power. The row stays listed. rx_gain is 21.5 dB at tt and above 20.9 dB at every
+corner, because the lighter load raises the LNA's gain.
+
+Receiver power
+--------------
+
+rx_power reads 12.57 mW at tt against 12 mW. The front end with the mixer and the switch drive takes
+about 7.8 mW (the switch drive 0.12 mW with its bias leg), and the LO path 4.74 mW. The row follows
+lo_power and stays listed with it.
+
+Mixer switches in the RF model
+------------------------------
+
+With rfmode=1 on the switches the ``rx`` run at tt had not finished after 13 CPU minutes; with the
+quasi-static model it took 271 s. The RF model's gate resistance, about 40 ohm an instance, adds
+about 1 ps to a 25 ps edge into a switch gate, so the switches use the quasi-static model.
+
+Receiver operating point at ss_cold
+-----------------------------------
+
+With an .ic on one latch only, the ``rx`` bench's operating point failed at ss_cold (gmin, source
+stepping and the transient operating point). Both latches, both level shifters and the pulse gates'
+inputs now start in one stated state, as in the ``lo`` bench.

@@ -1,0 +1,69 @@
+snapbalun lo: LO path from the 2xLO sine to the eight switch gates
+.param flo2=4.88g
+.csparam flo2={flo2}
+.csparam record={10n + 40 / flo2}
+
+* 2xLO FROM 50 OHM A SIDE
+Vlo2p lo2pe 0 dc 0 sin(0 0.3 {flo2})
+Vlo2n lo2ne 0 dc 0 sin(0 -0.3 {flo2})
+Rlo2p lo2pe lo2p 50
+Rlo2n lo2ne lo2n 50
+
+* BIAS
+* The bias cell sources ilo and isw. Its other lines drive only gates in the front end, so
+* they are left unloaded here.
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+Vpd pd 0 0
+Xbias iref pd vaux vaux vlna vcas off ilo isw vdd 0 bias
+
+* LO PATH ON ITS OWN SUPPLY
+Vlo vlo 0 {vdd}
+Xlo lo2p lo2n lo0 lo90 lo180 lo270 ilo pd vlo vlo 0 lo
+
+* MIXER, SWITCH DRIVE AND WIRES AS IN THE RECEIVER
+* The LNA's load coils hold the mixer's RF side at vdd, and the baseband filter's input
+* stands in as 0.5 pF a node.
+Xload_p outp vdd 0 coil l=8.5n
+Xload_n outn vdd 0 coil l=8.5n
+Xmixer outp outn lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn vcm 0 mixer
+Xswdrive isw pd vcm vdd 0 swdrive
+Xwire_lo0 lo0 0 cparasitic c=15f
+Xwire_lo90 lo90 0 cparasitic c=15f
+Xwire_lo180 lo180 0 cparasitic c=15f
+Xwire_lo270 lo270 0 cparasitic c=15f
+Xwire_vcm vcm 0 cparasitic c=20f
+Xwire_ilo ilo 0 cparasitic c=20f
+Xwire_isw isw 0 cparasitic c=20f
+XCbbip bbip 0 cap_cmim w=18.3u l=18.3u
+XCbbin bbin 0 cap_cmim w=18.3u l=18.3u
+XCbbqp bbqp 0 cap_cmim w=18.3u l=18.3u
+XCbbqn bbqn 0 cap_cmim w=18.3u l=18.3u
+
+* DIVIDER START
+* Both latches start with their true output high (ia and qbp), and the level shifters' own
+* latches start in the matching state, which makes lo0 the first pulse after the I edge. The
+* other start state of the divider exchanges lo0 with lo180 and lo90 with lo270.
+.ic v(xlo.ia)={vdd} v(xlo.ib)={vdd - 0.5} v(xlo.qbp)={vdd} v(xlo.qbn)={vdd - 0.5}
+.ic v(xlo.xlevel0.mp)={vdd} v(xlo.xlevel0.mn)=0 v(xlo.xlevel0.bp)=0 v(xlo.xlevel0.bn)={vdd}
+.ic v(xlo.xlevel90.mp)={vdd} v(xlo.xlevel90.mn)=0 v(xlo.xlevel90.bp)=0 v(xlo.xlevel90.bn)={vdd}
+.ic v(xlo.c0)={vdd} v(xlo.c180)=0 v(xlo.c90)={vdd} v(xlo.c270)=0
+
+.control
+op
+let threshold_op = v(bbip) + @n.xmixer.xm0p.nsg13_lv_nmos[vth]
+set threshold_v = "$&threshold_op"
+save lo0 lo90 lo180 lo270 vlo vlo#branch
+tran 1p $&record 0 2p
+let lo_period = 2 / flo2
+let from = record - 20 * lo_period
+meas tran supply_avg avg vlo#branch from=$&from to=$&record
+let lo_power = -supply_avg * v(vlo)[0] * 1000
+echo "lo_power_mw = $&lo_power"
+echo "lo_threshold_v = $threshold_v"
+let threshold = 0 * v(lo0) + $threshold_v
+let period = 0 * v(lo0) + lo_period
+wrdata lo.dat v(lo0) v(lo90) v(lo180) v(lo270) threshold period
+rusage time
+.endc
+.end
