@@ -17,7 +17,7 @@ inductive source degeneration and added gate-source capacitance, and tuned loads
    :alt: the drawn core
 
 The core (aux pair, LNA transistors, bias cell, their resistors and MIM capacitors) is drawn and
-measures 162,250 um2. The transformer and the four coils are lumped models with Q 8 at 2.4 GHz and sit
+measures 150,610 um2. The transformer and the four coils are lumped models with Q 8 at 2.4 GHz and sit
 outside the core.
 
 Ports
@@ -46,6 +46,10 @@ Ports
      - input
      - CMOS level
      - 1 = power-down
+   * - ilo, isw
+     - output
+     - 50 uA sourced from vdd each, 0 in power-down
+     - bias for the receiver's LO path and switch drive; left open when the front end is used alone
    * - vdd
      - supply
      - 1.08 to 1.32 V
@@ -64,7 +68,9 @@ from that run's ``spec/values.csv`` by ``make datasheet``. Band rows are the wor
 GHz. The whole-circuit benches (ac, noise, sp, tran, wakeup, startup) simulate the extracted core with
 its transformer and coils. The model rows compare the SystemVerilog model, with its parameters from
 blocks of the extracted core, with the whole circuit. Block rows and the drop against the bare
-transformer are on the schematic cells. The margin is the distance to the limit, negative where the
+transformer are on the schematic cells. The receiver's rows (rx, lo, swdrive benches) run the mixer,
+the switch drive and the LO path as schematics, which the sign-off labels schematic, with the
+extracted core where the bench places the front end. The margin is the distance to the limit, negative where the
 row is not met.
 
 .. include:: results.rst
@@ -176,7 +182,7 @@ Changes against the published 0.18 um design
   73 degrees, because the secondary loop sets it, X = g jwM Z_L / (Z_L + Z_22), whatever feeds the
   primary. With a = 0.10 to 0.11 the aux path adds 0.35 to 0.5 dB to the transformer path (model
   bench).
-- LNA. M3/M4 are 600 um in 15 instances at 2.8 mA a side behind 25 pF, with Cex 1.4 pF and 1.0 nH
+- LNA. M3/M4 are 600 um in 15 instances at 2.8 mA a side behind 18 pF, with Cex 1.4 pF and 1.0 nH
   degeneration. The kit's RF model adds about 40 ohm of gate resistance per instance, so wide devices
   are split. The total gate capacitance sets both S11 and NF, and Cex is the smallest that holds S11
   at ff_cold on the extracted core.
@@ -205,6 +211,14 @@ about 140 ohm and cost about 10 dB of gain.
 
 - The mixer's switches must have an on-resistance of 100 ohm or more, and at most 150 fF per side.
 - ``tb/mixer_load.spice`` holds the derivation and ``python/snapbalun/mixer.py`` the formulas.
+
+The receiver's own mixer (``spice/mixer.spice``) has 20 um switches at 92 to 108 ohm over the corners
+(``swdrive`` bench, schematic). Its LO pulses stay above the switches' conduction threshold for less
+than the full quarter period, 23% of it at tt and 10 to 13% at ss_cold, so its parallel input
+resistance reads 1059 ohm at tt and up to 4292 ohm at ss_cold (``rx`` bench), above the
+stand-in's 519 ohm. The lighter load raises the front end's gain, and the receiver's gain from the
+EMF to baseband I is at least 21.0 dB at every corner. The front end's rows keep the stand-in, which
+stays the conservative load, and the mixer_zin row stays listed until the LO pulses are widened.
 
 Noise
 -----
@@ -271,13 +285,17 @@ Rows not met
 Each is listed in ``signoff/pending`` with its best figure, and its attempts are recorded in
 ``doc/failures.rst``.
 
-- NF below the bare transformer's, 0.17 dB at tt against 1.0 dB (schematic). The pair's reflected
+- NF below the bare transformer's, 0.175 dB at tt against 1.0 dB (schematic), out of reach by
+  analysis and three recorded attempts (``doc/attempts``). The pair's reflected
   current limits its current to 0.3 mA, and over 0.1 to 1.0 mA the drop reaches at most 0.36 dB,
   where S11 and K fail. The idealised study of the topology gives about 0.3 dB at this NF.
 - aux_boost (0.70 dB against 2.5), aux_noise (2.03 dB at ss_hot against 1.5) and aux_phase (72.5
   degrees against 15) on the balun alone. No pair current meets them together, and the phase is set
   by the secondary loop.
-- lna_gain, 18.31 dB at ss_hot against 19 from the balun's output impedance. The current that would
+- lna_gain, 18.32 dB at ss_hot against 19 from the balun's output impedance. The current that would
   reach it costs about 1 dB of S11 at ff_cold, past the s11 limit on the extracted core.
-- Phase error, a stretch row, 5.50 degrees at ff_cold against 5.
+- Phase error, a stretch row, 5.58 degrees at ff_cold against 5.
+- The receiver's mixer_zin (4292 ohm at ss_cold against 363 to 675), rx_power (12.57 mW at tt against
+  12), lo_power (4.74 mW against 4), lo_divides at 5.5 GHz at ss_cold and ss_hot, and
+  lo_quadrature_mismatch (7.04 degrees against 3), on the schematic of the mixer and the LO path.
 - NF at ss_hot with the metal 30% high, a crossing outside CI, 5.83 dB against 5.5.

@@ -627,9 +627,10 @@ sees the baseband for less of the period than mixer_load assumes. Attempts on th
 - a narrower replica switch (0.75 um for 0.9 um), which lowers vcm by about 27 mV: 1009 to 891 ohm
   at tt and 2226 to 1934 ohm at ss_cold, not adopted because it moves Rsw toward its 130 ohm bound.
 
-The remedy lies in the LO path, with pulses that nearly abut at vcm + Vth at every corner, and it
-trades against lo_power. The row stays listed. rx_gain is 21.5 dB at tt and above 20.9 dB at every
-corner, because the lighter load raises the LNA's gain.
+The sign-off run of the final cells (CI, 2026-12-24) reads 1059 ohm at tt, 789 at ff_cold, 2402 at
+ss_hot and 4292 at ss_cold. The remedy lies in the LO path, with pulses that nearly abut at vcm + Vth
+at every corner, and it trades against lo_power. The row stays listed. rx_gain is 21.5 dB at tt and
+at least 21.0 dB at every corner, because the lighter load raises the LNA's gain.
 
 Receiver power
 --------------

@@ -205,7 +205,9 @@ def save(figure, path):
 
 
 # RESULTS TABLE
-WHOLE_CIRCUIT = {"ac", "noise", "sp", "tran", "wakeup", "startup"}
+# signoff labels a run "configured" where every cell it places is as configured, which here
+# means the core's extraction, and "schematic" where any cell it places is a schematic
+NETLISTS = {"configured": "extracted core", "schematic": "schematic"}
 
 
 def rows(config):
@@ -230,7 +232,7 @@ def margin(value, row):
 
 
 def worst_of(values_csv, settings):
-    """Row name to (unit, value, where) at the least margin, mismatch samples included."""
+    """Row name to (unit, value, where, netlist) at the least margin, mismatch samples included."""
     worst = {}
     with open(values_csv, newline="") as source:
         for record in csv.DictReader(source):
@@ -240,18 +242,17 @@ def worst_of(values_csv, settings):
                 raise ValueError(f"{values_csv}: row {record['row']} has no value at {record['where']}")
             value = float(record["value"])
             held = worst.get(record["row"])
+            if record["netlist"] not in NETLISTS:
+                raise ValueError(f"{values_csv}: row {record['row']} has an unknown netlist {record['netlist']!r}")
             if held is None or margin(value, settings[record["row"]]) < margin(held[1], settings[record["row"]]):
-                worst[record["row"]] = (record["unit"], value, record["where"])
+                worst[record["row"]] = (record["unit"], value, record["where"], record["netlist"])
     return worst
 
 
-def netlist(row):
-    bench = row["figure"].split(".")[0]
-    if bench in WHOLE_CIRCUIT:
-        return "extracted core"
-    if bench == "model":
+def netlist(row, label):
+    if row["figure"].startswith("model."):
         return "model and blocks of the extracted core"
-    return "schematic"
+    return NETLISTS[label]
 
 
 def limit_text(row, unit):
@@ -276,14 +277,14 @@ def results(values_csv, settings):
     worst = worst_of(values_csv, settings)
     header = ["Row", "Limit", "Worst", "Where", "Margin", "Netlist", "Status"]
     body = []
-    for name, (unit, value, where) in worst.items():
+    for name, (unit, value, where, label) in worst.items():
         row = settings[name]
         slack = margin(value, row)
         status = "met" if slack >= 0 else "not met"
         if row.get("stretch"):
             status = f"stretch, {status}"
         body.append([name, limit_text(row, unit), f"{value + 0.0:.4g}", where, f"{slack + 0.0:.3g}",
-                     netlist(row), status])
+                     netlist(row, label), status])
     return simple_table(header, body)
 
 
