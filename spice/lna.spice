@@ -1,7 +1,7 @@
 .subckt lna inp inn outp outn srcp srcn vlna vcas vdd gnd
 
 * INPUT COUPLING
-XCcp inp gp cap_cmim w=109.54u l=109.54u  ; 18 pF, the least that holds S11 at ff_cold
+XCcp inp gp cap_cmim w=109.54u l=109.54u  ; 18 pF, 22 pF lifts the wake-up peak past 1.5 at ff_cold
 XCcn inn gn cap_cmim w=109.54u l=109.54u  ; 18 pF
 
 * GATE BIAS
@@ -47,8 +47,8 @@ XM4m dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM4n dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 XM4o dn gn srcn gnd sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 
-XCexp gp srcp cap_cmim w=30.55u l=30.55u  ; 1.4 pF, sets the input's real part with Ls
-XCexn gn srcn cap_cmim w=30.55u l=30.55u  ; 1.4 pF
+XCexp gp srcp cap_cmim w=31.62u l=31.62u  ; 1.5 pF, sets the input's real part with Ls, S11 -7.7 dB at ff_cold
+XCexn gn srcn cap_cmim w=31.62u l=31.62u  ; 1.5 pF
 
 * CASCODES
 XM5a outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1  ; 120 um, 2.8 mA
