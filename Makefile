@@ -1,10 +1,20 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST := env PYTHONPATH=python python3 -m pytest -q
+
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/snapbalun.toml)
+EXTRACTED := build/extracted/core_grouped.spice build/extracted/mixer_named.spice build/extracted/swdrive_named.spice
+
+# PYTHON ENVIRONMENT
+# The distribution's python3 refuses pip installs (PEP 668), so the packages go into a virtual
+# environment under build/. Its bin comes first on PATH for every recipe and for the sign-off's
+# posts, which call python3 by name.
+VENV := $(CURDIR)/build/venv
+PYTHON_PACKAGES := numpy scikit-rf pytest matplotlib
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all typical python-deps model-deps check-python test signoff pending datasheet
 
-all: build/extracted/core_grouped.spice typical
+all: $(EXTRACTED) typical
 
 build/core.gds: layout/core.py
 	$(or $(PYTHON_EXE),python3) layout/core.py $@
@@ -14,6 +24,15 @@ build/core.gds: layout/core.py
 build/extracted/core_grouped.spice: build/core.gds layout/regroup.py $(wildcard spice/*.spice)
 	signoff extract signoff/core.toml core -D extracted_netlist=
 	python3 layout/regroup.py build/extracted/core.spice $@
+
+build/mixer.gds build/swdrive.gds &: layout/mixer.py
+	$(or $(PYTHON_EXE),python3) layout/mixer.py build/mixer.gds build/swdrive.gds
+
+# The switches' fingers are regrouped and the passives named as in the schematic, for the
+# benches' probes.
+build/extracted/%_named.spice: build/%.gds layout/mixer.py layout/regroup.py spice/%.spice
+	signoff extract signoff/$*.toml $* -D extracted_netlist=
+	$(or $(PYTHON_EXE),python3) layout/mixer.py --name build/extracted/$*.spice $@ spice/$*.spice
 
 typical: python-deps model-deps
 	@mkdir -p build; : > build/typical.log; failed=""; \
@@ -30,8 +49,14 @@ model-deps:
 	@command -v iverilog >/dev/null && command -v verilator >/dev/null || \
 	  { apt-get update && apt-get install -y --no-install-recommends iverilog verilator; }
 
-python-deps:
-	@python3 -c 'import numpy, skrf, pytest, matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy scikit-rf pytest matplotlib
+python-deps: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	$(VENV)/bin/python3 -c 'import numpy, skrf, pytest, matplotlib'
+	touch $@
 
 check-python: python-deps model-deps
 	$(PYTEST)
@@ -56,23 +81,24 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: pending
+signoff: pending python-deps
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: build/extracted/core_grouped.spice check-python model-test signoff
+test: $(EXTRACTED) check-python model-test signoff
 
 # The curves come from a fresh sign-off run of the models configuration and the model bench in it.
-datasheet: build/extracted/core_grouped.spice python-deps model-deps
+datasheet: $(EXTRACTED) python-deps model-deps
 	signoff run signoff/snapbalun.toml
 	env PYTHONPATH=python python3 -m snapbalun.datasheet build/signoff/snapbalun --out doc
 	env PYTHONPATH=python python3 -m snapbalun.datasheet build/signoff/snapbalun --out doc --tables
 	$(or $(PYTHON_EXE),python3) layout/plot.py
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/mixer_cells.gds doc/mixer.png
 
 .PHONY: crossings
-crossings:
+crossings: python-deps
 	crossings/run.sh
 
 # A transistor two-tone of the front end into the mixer load at tt, outside CI (about 15 minutes

@@ -6,8 +6,9 @@
 * a node is charged from outp in its own quarter and from outn in the opposite quarter, to the
 * same voltage, so each side delivers half the node's power and sees twice the resistance
 * (4.05 kohm with 10 kohm a node). The node resistance is therefore 10 kohm x 2.03 / 4.05 =
-* 5.0 kohm, made of the filter input (5.62 kohm a node, 11.25 kohm across each pair, outside
-* this cell) in parallel with the 43 kohm bias resistor to vcm.
+* 5.0 kohm, made of the filter input (5.62 kohm a node, outside this cell) in parallel with
+* the 43 kohm bias resistor. Both return to vcm, because the filter holds its input common
+* mode there and draws no DC current.
 
 * COUPLING
 * The LNA outputs sit at vdd and the switches at vcm.
@@ -15,12 +16,15 @@ XCmp rfp xp cap_cmim w=44.7u l=44.7u  ; 3 pF, 22 ohm at 2.44 GHz against the 519
 XCmn rfn xn cap_cmim w=44.7u l=44.7u
 
 * SWITCHES
-* 20 um at vcm from swdrive gives 92 to 108 ohm over the corners. The Q pair takes rfp in the
-* 270 degree quarter, so that I + jQ is the signal times exp(-j wLO t) and a tone above the LO
-* leaves Q 90 degrees behind I. The switches use the quasi-static model. The RF model's 40 ohm
-* of gate resistance adds about 1 ps to a 25 ps edge, and its charges held the rx transient
-* to sub-picosecond steps (over 13 CPU minutes at tt, unfinished).
-XM0p xp lo0 bbip gnd sg13_lv_nmos w=20u l=0.13u ng=4  ; 20 um, 100 ohm at the slow corners
+* 20 um at vcm from swdrive gives 85 to 103 ohm over the corners with the gate at vdd. The
+* replica's 0.3 V of overdrive keeps vcm + Vth near the level at which the LO path's pulses
+* abut; a 13 um switch on 0.4 V of overdrive held Rsw within 73 to 123 ohm 50 mV either side of
+* vcm, but its lower threshold made adjacent pulses overlap at tt, ss_hot and ff_cold. The Q pair
+* takes rfp in the 270 degree quarter, so that I + jQ is the signal times exp(-j wLO t) and a
+* tone above the LO leaves Q 90 degrees behind I. The switches use the quasi-static model. The
+* RF model's 40 ohm of gate resistance adds about 1 ps to a 25 ps edge, and its charges held
+* the rx transient to sub-picosecond steps (over 13 CPU minutes at tt, unfinished).
+XM0p xp lo0 bbip gnd sg13_lv_nmos w=20u l=0.13u ng=4
 XM0n xn lo0 bbin gnd sg13_lv_nmos w=20u l=0.13u ng=4
 
 XM1p xp lo90 bbqn gnd sg13_lv_nmos w=20u l=0.13u ng=4
@@ -33,7 +37,9 @@ XM3p xp lo270 bbqp gnd sg13_lv_nmos w=20u l=0.13u ng=4
 XM3n xn lo270 bbqn gnd sg13_lv_nmos w=20u l=0.13u ng=4
 
 * BASEBAND CAPACITORS
-* 1.5 pF here and 0.5 pF at the filter input put the pole at 15.9 MHz with the 5.0 kohm node.
+* 1.5 pF here and 0.5 pF at the filter input put the pole at 15.9 MHz with the 5.0 kohm node
+* alone. The RF side also loads the node through the switches, and the rx bench's two-tone at
+* tt lost only 0.03 dB from 5 to 15 MHz. 3 pF a node moved mixer_zin and mixer_gain by about 1%.
 XCip bbip gnd cap_cmim w=31.6u l=31.6u  ; 1.5 pF
 XCin bbin gnd cap_cmim w=31.6u l=31.6u
 XCqp bbqp gnd cap_cmim w=31.6u l=31.6u
@@ -45,11 +51,4 @@ XRin bbin vcm gnd rhigh w=1u l=29u
 XRqp bbqp vcm gnd rhigh w=1u l=29u
 XRqn bbqn vcm gnd rhigh w=1u l=29u
 
-* ESTIMATED WIRE LOADS
-Xwire_xp xp gnd cparasitic c=30f  ; Cm to the four switches
-Xwire_xn xn gnd cparasitic c=30f
-Xwire_bbip bbip gnd cparasitic c=10f
-Xwire_bbin bbin gnd cparasitic c=10f
-Xwire_bbqp bbqp gnd cparasitic c=10f
-Xwire_bbqn bbqn gnd cparasitic c=10f
 .ends mixer

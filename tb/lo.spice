@@ -50,20 +50,23 @@ XCbbqn bbqn 0 cap_cmim w=18.3u l=18.3u
 .ic v(xlo.c0)={vdd} v(xlo.c180)=0 v(xlo.c90)={vdd} v(xlo.c270)=0
 
 .control
-op
-let threshold_op = v(bbip) + @n.xmixer.xm0p.nsg13_lv_nmos[vth]
-set threshold_v = "$&threshold_op"
-save lo0 lo90 lo180 lo270 vlo vlo#branch
+save lo0 lo90 lo180 lo270 vlo vlo#branch bbip @n.xmixer.xm0p.nsg13_lv_nmos[vth]
 tran 1p $&record 0 2p
 let lo_period = 2 / flo2
 let from = record - 20 * lo_period
 meas tran supply_avg avg vlo#branch from=$&from to=$&record
 let lo_power = -supply_avg * v(vlo)[0] * 1000
 echo "lo_power_mw = $&lo_power"
-echo "lo_threshold_v = $threshold_v"
-let threshold = 0 * v(lo0) + $threshold_v
+
+* THRESHOLD FROM THE SETTLED RECORD
+* vcm + Vth is read over the judged periods, from lo0's switch, rather than from an operating
+* point, which at ss_cold converges only through the transient fallback.
+let switch_threshold = v(bbip) + @n.xmixer.xm0p.nsg13_lv_nmos[vth]
+meas tran threshold_avg avg switch_threshold from=$&from to=$&record
+echo "lo_threshold_v = $&threshold_avg"
+let threshold = 0 * v(lo0) + threshold_avg
 let period = 0 * v(lo0) + lo_period
-wrdata lo.dat v(lo0) v(lo90) v(lo180) v(lo270) threshold period
+wrdata lo.dat v(lo0) v(lo90) v(lo180) v(lo270) threshold period v(vlo)
 rusage time
 .endc
 .end

@@ -19,11 +19,11 @@ def grid():
 
 
 def columns(time, i_amp=0.01, q_amp=0.01, q_phase=-90.0, leak=1e-4, resistance=519.0,
-            capacitance=28e-15, power_w=10e-3):
+            capacitance=28e-15, power_w=10e-3, rf_amp=0.02):
     w_bb = 2 * np.pi * BASEBAND
     w_rf = 2 * np.pi * TONE
-    rf_v = 0.02 * np.cos(w_rf * time)
-    rf_i = 0.02 / resistance * np.cos(w_rf * time) - 0.02 * w_rf * capacitance * np.sin(w_rf * time)
+    rf_v = rf_amp * np.cos(w_rf * time)
+    rf_i = rf_amp / resistance * np.cos(w_rf * time) - rf_amp * w_rf * capacitance * np.sin(w_rf * time)
     return {
         "i_diff": i_amp * np.cos(w_bb * time + 0.3),
         "q_diff": q_amp * np.cos(w_bb * time + 0.3 + np.radians(q_phase)),
@@ -47,6 +47,29 @@ def test_known_answer():
     assert result["lo_leak"] == pytest.approx(-70.0, abs=0.01)
     assert result["mixer_zin"] == pytest.approx(519.0, rel=1e-3)
     assert result["rx_power"] == pytest.approx(10.0, rel=1e-4)
+    assert result["mixer_gain"] == pytest.approx(-6.0206, abs=1e-3)
+    assert result["frontend_gain"] == pytest.approx(26.0206, abs=1e-3)
+
+
+def test_mixer_gain_splits_the_chain_at_the_rf_voltage():
+    time = grid()
+    result = run(time, columns(time, rf_amp=0.01))
+    assert result["mixer_gain"] == pytest.approx(0.0, abs=1e-3)
+    assert result["frontend_gain"] == pytest.approx(20.0, abs=1e-3)
+    assert result["mixer_gain"] + result["frontend_gain"] == pytest.approx(result["rx_gain"], abs=1e-9)
+    assert result["mixer_zin"] == pytest.approx(519.0, rel=1e-3)
+
+
+def test_mixer_gain_follows_i_in_both_orders():
+    time = grid()
+    assert run(time, columns(time, i_amp=0.005, q_amp=0.01))["mixer_gain"] == pytest.approx(-12.041, abs=1e-3)
+    assert run(time, columns(time, i_amp=0.01, q_amp=0.005))["mixer_gain"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_missing_rf_tone_fails():
+    time = grid()
+    with pytest.raises(ValueError):
+        run(time, columns(time, rf_amp=0.0))
 
 
 def test_exchanged_quadrature_reads_far_off():
@@ -120,7 +143,8 @@ def test_command_prints_every_figure(tmp_path):
     result = command(tmp_path, "rx.dat")
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"rx_gain", "iq_gain", "iq_phase", "lo_leak", "mixer_zin", "rx_power"}
+    assert set(printed) == {"rx_gain", "mixer_gain", "frontend_gain", "iq_gain", "iq_phase", "lo_leak",
+                            "mixer_zin", "rx_power"}
     assert float(printed["rx_gain"]) == pytest.approx(20.0, abs=0.01)
 
 

@@ -74,6 +74,15 @@ def quadrature_error(all_pulses, period):
     return worst
 
 
+def weighted_duty(time, signal, threshold, supply):
+    """Drive above threshold over the record, against the full drive (supply - threshold) held throughout."""
+    if not supply > threshold:
+        raise ValueError(f"the supply {supply:g} V is not above the threshold {threshold:g} V")
+    drive = np.clip(signal - threshold, 0, None)
+    area = np.sum((drive[1:] + drive[:-1]) / 2 * np.diff(time))
+    return area / ((supply - threshold) * (time[-1] - time[0]))
+
+
 def overlaps(time, columns, threshold):
     """Number of separate intervals in which two adjacent phases are both above threshold."""
     count = 0
@@ -86,17 +95,21 @@ def overlaps(time, columns, threshold):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("data", help="wrdata file of lo0 lo90 lo180 lo270, threshold and period")
+    parser.add_argument("data", help="wrdata file of lo0 lo90 lo180 lo270, threshold, period and supply")
     parser.add_argument("--periods", type=int, default=20, help="LO periods judged at the record's end")
     args = parser.parse_args(argv)
 
-    names = list(PHASES) + ["threshold", "period"]
+    names = list(PHASES) + ["threshold", "period", "supply"]
     time, columns = wrdata.read(wrdata.run_file(args.data), names, complex_values=False)
     period = float(np.median(columns["period"]))
     threshold = float(np.median(columns["threshold"]))
     if not period > 0 or np.ptp(columns["period"]) > 1e-6 * period:
         raise ValueError("the period column must be one positive value")
     time, columns = window(time, columns, args.periods, period)
+    supply = float(np.median(columns["supply"]))
+
+    duty = min(weighted_duty(time, columns[name], threshold, supply) for name in PHASES)
+    print(f"lo_duty = {duty:.4f}")
 
     all_pulses = [pulses(time, columns[name], threshold) for name in PHASES]
     if not divides(all_pulses, args.periods, period):

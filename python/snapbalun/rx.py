@@ -60,14 +60,20 @@ def figures(time, columns, lo, tone, emf, start, stop):
     leak = phasor(time, columns["rfin"], lo, start, stop)
     leak_dbm = 10 * np.log10(abs(leak) ** 2 / (2 * 50.0) / 1e-3) if abs(leak) > 0 else -300.0
 
+    rf_v = phasor(time, columns["rf_v"], tone, start, stop)
+    if abs(rf_v) == 0:
+        raise ValueError("no RF tone at the mixer input")
+
     # per side: V(outp) - V(outn) against the difference of the two Cm currents
-    impedance = phasor(time, columns["rf_v"], tone, start, stop) / phasor(time, columns["rf_i"], tone, start, stop)
+    impedance = rf_v / phasor(time, columns["rf_i"], tone, start, stop)
     conductance = (1 / impedance).real
     if conductance <= 0:
         raise ValueError(f"the mixer input has no positive conductance ({impedance:.4g} ohm)")
 
     return {
         "rx_gain": 20 * np.log10(abs(i_bb) / emf),
+        "mixer_gain": 20 * np.log10(abs(i_bb) / abs(rf_v)),
+        "frontend_gain": 20 * np.log10(abs(rf_v) / emf),
         "iq_gain": abs(20 * np.log10(abs(i_bb) / abs(q_bb))),
         "iq_phase": abs(phase),
         "lo_leak": leak_dbm,
