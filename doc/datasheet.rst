@@ -17,7 +17,7 @@ inductive source degeneration and added gate-source capacitance, and tuned loads
    :alt: the drawn core
 
 The core (aux pair, LNA transistors, bias cell, their resistors and MIM capacitors) is drawn and
-measures 150,610 um2. The transformer and the four coils are lumped models with Q 8 at 2.4 GHz and sit
+measures 151,011 um2. The transformer and the four coils are lumped models with Q 8 at 2.4 GHz and sit
 outside the core.
 
 Ports
@@ -182,10 +182,10 @@ Changes against the published 0.18 um design
   73 degrees, because the secondary loop sets it, X = g jwM Z_L / (Z_L + Z_22), whatever feeds the
   primary. With a = 0.10 to 0.11 the aux path adds 0.35 to 0.5 dB to the transformer path (model
   bench).
-- LNA. M3/M4 are 600 um in 15 instances at 2.8 mA a side behind 18 pF, with Cex 1.4 pF and 1.0 nH
+- LNA. M3/M4 are 600 um in 15 instances at 2.8 mA a side behind 18 pF, with Cex 1.5 pF and 1.0 nH
   degeneration. The kit's RF model adds about 40 ohm of gate resistance per instance, so wide devices
-  are split. The total gate capacitance sets both S11 and NF, and Cex is the smallest that holds S11
-  at ff_cold on the extracted core.
+  are split. The total gate capacitance sets both S11 and NF, and Cex is the smallest that keeps
+  0.5 dB of S11 margin at ff_cold on the extracted core.
 - Supply and temperature. The published design ran at 1.2 V at room temperature. Here the supply
   spans 1.08 to 1.32 V and the temperature -40 to 105 C, so the aux current comes from a replica loop
   that holds M2's reference leg at the s2 voltage, and the LNA from a replica of M3 at its drain
@@ -212,13 +212,20 @@ about 140 ohm and cost about 10 dB of gain.
 - The mixer's switches must have an on-resistance of 100 ohm or more, and at most 150 fF per side.
 - ``tb/mixer_load.spice`` holds the derivation and ``python/snapbalun/mixer.py`` the formulas.
 
-The receiver's own mixer (``spice/mixer.spice``) has 20 um switches at 92 to 108 ohm over the corners
-(``swdrive`` bench, schematic). Its LO pulses stay above the switches' conduction threshold for less
-than the full quarter period, 23% of it at tt and 10 to 13% at ss_cold, so its parallel input
-resistance reads 1059 ohm at tt and up to 4292 ohm at ss_cold (``rx`` bench), above the
-stand-in's 519 ohm. The lighter load raises the front end's gain, and the receiver's gain from the
-EMF to baseband I is at least 21.0 dB at every corner. The front end's rows keep the stand-in, which
-stays the conservative load, and the mixer_zin row stays listed until the LO pulses are widened.
+The receiver's own mixer (``spice/mixer.spice``, drawn) has 20 um switches at 85 to 103 ohm over the
+corners with vcm from the switch drive (``swdrive`` bench, extracted). Its LO pulses are rounded at
+the slow corners, and the conductance-weighted duty of the switch gates (the integral of
+max(0, Vg - vcm - Vth) over (vdd - vcm - Vth) T) is 0.179 at tt and 0.017 at ss_cold against the
+0.20 that a 25% mixer needs (``lo`` bench). The parallel input resistance therefore reads 1012 ohm
+at tt and up to 4228 ohm at ss_cold (``rx`` bench), above the stand-in's 519 ohm, and the front end's
+gain into the real mixer rises from 22.6 dB (tt) to 29.3 dB (ss_cold). The front end's rows keep the
+stand-in, which stays the conservative load.
+
+We made one trade on the receiver. A 13 um switch on 0.4 V of replica overdrive held Rsw within 70 to
+130 ohm with the switch's source 50 mV either side of vcm and brought mixer_zin to 733 ohm at tt, but
+its threshold, 0.13 V lower, made adjacent LO pulses overlap at tt, ss_hot and ff_cold. We kept the
+20 um switch on 0.3 V, which holds no overlap at every corner and over 20 mismatch samples, and we
+list mixer_zin, mixer_gain and the two rsw rows 50 mV from vcm.
 
 Noise
 -----
@@ -285,17 +292,21 @@ Rows not met
 Each is listed in ``signoff/pending`` with its best figure, and its attempts are recorded in
 ``doc/failures.rst``.
 
-- NF below the bare transformer's, 0.175 dB at tt against 1.0 dB (schematic), out of reach by
+- NF below the bare transformer's, 0.172 dB at tt against 1.0 dB (schematic), out of reach by
   analysis and three recorded attempts (``doc/attempts``). The pair's reflected
   current limits its current to 0.3 mA, and over 0.1 to 1.0 mA the drop reaches at most 0.36 dB,
   where S11 and K fail. The idealised study of the topology gives about 0.3 dB at this NF.
 - aux_boost (0.70 dB against 2.5), aux_noise (2.03 dB at ss_hot against 1.5) and aux_phase (72.5
   degrees against 15) on the balun alone. No pair current meets them together, and the phase is set
   by the secondary loop.
-- lna_gain, 18.32 dB at ss_hot against 19 from the balun's output impedance. The current that would
+- lna_gain, 18.13 dB at ss_hot against 19 from the balun's output impedance. The current that would
   reach it costs about 1 dB of S11 at ff_cold, past the s11 limit on the extracted core.
-- Phase error, a stretch row, 5.58 degrees at ff_cold against 5.
-- The receiver's mixer_zin (4292 ohm at ss_cold against 363 to 675), rx_power (12.57 mW at tt against
-  12), lo_power (4.74 mW against 4), lo_divides at 5.5 GHz at ss_cold and ss_hot, and
-  lo_quadrature_mismatch (7.04 degrees against 3), on the schematic of the mixer and the LO path.
+- Phase error, a stretch row, 5.52 degrees at ff_cold against 5.
+- The receiver's mixer_zin (4228 ohm at ss_cold against 363 to 675), mixer_gain (-4.57 dB at
+  ss_cold against -1.5), rsw 50 mV above and below vcm (137 and 67 ohm against 70 to 130),
+  rx_power (12.55 mW at tt against 12), and the LO path's lo_duty (0.017 at ss_cold against 0.20, and
+  0.150 over 20 samples at tt), lo_power (4.72 mW against 4), lo_divides at 5.5 GHz at ss_cold and
+  ss_hot, and lo_quadrature_mismatch (7.04 against 3 degrees). These run the extracted mixer and
+  switch drive with the LO path on the schematic. lo_duty, lo_divides, lo_quadrature_mismatch and
+  mixer_zin each have three recorded attempts in ``doc/attempts``.
 - NF at ss_hot with the metal 30% high, a crossing outside CI, 5.83 dB against 5.5.

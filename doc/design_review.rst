@@ -312,3 +312,106 @@ named there, all of 2026-12-24.
      - lo_overlap and the pulse edges are taken at vcm + Vth, with Vth read from the
        mixer's switch at each corner (0.77 V at ss_hot to 1.01 V at ff_cold).
      - ``lo`` bench, rows lo_overlap and lo_quadrature
+
+Review of the first receiver
+----------------------------
+
+The first receiver's CI run was taken apart (the LO waveforms at the switch gates at four
+corners, the rx records reduced again for the conversion and the input impedance), and the
+revised plan was read with the netlists by hand calculation. The fourth column gives the figures
+of the runs named there, all of 2026-12-24, with the core, the mixer and the switch drive extracted
+and the LO path on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V20
+     - The LO pulses peak at 0.94 V at ss_hot and 0.85 V at ss_cold against a threshold of
+       0.77 and 0.78 V, and at ss_cold no switch conducts for 54% of the period.
+     - serious
+     - Not fixed. Three LO cells were tried (larger gates and drivers, a third converter stage,
+       buffered phases with 36 um drivers). The best held no overlap at 4.88 GHz with lo_duty
+       0.152 at ss_cold, but drew 8.86 mW and overlapped at ss_hot at 4.967 GHz. The landed cell
+       stays, and lo_duty is listed with its three records.
+     - ``lo`` bench, rows lo_duty and lo_duty_mismatch; ``doc/attempts/lo_duty_1.rst`` to ``_3``
+   * - V21
+     - Time above the threshold does not set the mixer's input. The conductance-weighted duty
+       does, and it reads 0.016 at ss_cold.
+     - serious
+     - Rows lo_duty (0.20), mixer_gain (-1.5 dB) and mixer_gain's companion mixer_zin, which stays
+       binding. The mixer meets mixer_zin under ideal pulses with 10 ps edges (578 ohm at
+       ss_cold), so the distance lies in the LO path. Both rows are listed.
+     - ``rx`` bench, rows mixer_gain and mixer_zin; ``doc/attempts/mixer_zin_1.rst`` to ``_3``
+   * - V22
+     - A filter whose input sits at its own common mode pulls each baseband node off vcm.
+     - serious
+     - The filter holds its input common mode at vcm and draws no DC current, and the benches
+       return its stand-in to vcm. vcm reads 0.26 V (ss_cold) to 0.55 V (ff_cold). Rsw 50 mV either side of vcm
+       needs about 0.4 V of overdrive, which the LO pulses do not allow (V20), so rsw_above and
+       rsw_below are listed.
+     - ``swdrive`` bench, rows rsw, rsw_above, rsw_below; ``swdrive`` configuration, row swdrive_vcm
+   * - V23
+     - Edges retimed from a rail-level 2xLO clock cannot toggle at 5.5 GHz at ss.
+     - serious
+     - Dropped as a lever. The critical edges stay in the CML divider.
+     - ``lo`` bench, row lo_divides
+   * - V24
+     - Quadrature under mismatch reads 7.04 degrees against 3.
+     - serious
+     - Not fixed. Converter pairs, mirrors and keepers at four times the area with 1.5 times
+       the latch current gave 1.07 to 6.44 degrees, because the longer devices slowed the
+       stages behind them. Listed with three records.
+     - ``lo`` bench over 20 samples, row lo_quadrature_mismatch
+   * - V25
+     - Overlap was judged at the corners only.
+     - minor
+     - lo_overlap and lo_duty also run over the 20 samples at tt. lo_overlap reads 0 in every sample, and lo_duty 0.150 to 0.182.
+     - ``lo`` bench, rows lo_overlap_mismatch and lo_duty_mismatch
+   * - V26
+     - The replica has one 0.9 um finger against the switch's 5 um fingers.
+     - minor
+     - 50 uA in a 5 um finger leaves too little overdrive, so the replica stays one 0.9 um
+       finger, beside the row. The rsw row reads 85 to 103 ohm on the extraction.
+     - ``swdrive`` bench, row rsw
+   * - V27
+     - lo_divides fails at 5.5 GHz at ss_cold and ss_hot.
+     - minor
+     - Not fixed. More latch current and larger converters, and a 1:1.6 converter mirror, were
+       tried. The mirror ratio that brings the phases to 47% at 5.5 GHz loses the ss_cold pulses
+       at 4.88 GHz. Listed with three records.
+     - ``lo`` bench at 4.80, 4.967 and 5.5 GHz, row lo_divides
+   * - V28
+     - lo_order reran the 300 ns rx transient at every corner, and CI took 27 minutes.
+     - serious
+     - A 60 ns bench through the receiver (2.48 GHz tone, 40 MHz baseband) gives the row
+       iq_rotation, and lo_order now fails it (-1 at tt). It takes 76 to 112 s a corner.
+     - ``rotation`` bench, row iq_rotation; fault lo_order
+   * - V29
+     - S11 at ff_cold on the extraction had 0.09 dB of margin.
+     - minor
+     - Cex from 1.4 to 1.5 pF, with Cc kept at 18 pF for the wake-up peak. S11 is -7.69 dB at
+       ff_cold, wakeup_peak 1.38, and NF at ss_hot rises to 5.38 dB.
+     - ``sp`` bench (s11), ``wakeup`` bench (wakeup_peak)
+   * - V30
+     - The lo bench read its threshold from an operating point that converged only by the
+       transient fallback.
+     - minor
+     - The threshold is the mean of vcm plus the switch's Vth over the judged periods of the
+       transient.
+     - ``lo`` bench
+   * - V31
+     - CI stopped where the distribution's python3 refuses pip.
+     - minor
+     - make and ``.ci/run`` install the packages into build/venv and put it first on PATH.
+     - ``.ci/run``
+   * - V32
+     - The locked nf_vs_bare row listed its attempts as text.
+     - serious
+     - The lock names ``doc/attempts/nf_vs_bare_1.rst`` to ``_3.rst``, and the project copies it.
+     - ``signoff lock``; row nf_vs_bare

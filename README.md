@@ -37,7 +37,8 @@ models outside the core (Q 8 at 2.4 GHz, as specified), attached at the top leve
 ## Results
 
 The figures below come from `signoff run signoff/snapbalun.toml` and `signoff run
-signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of this revision. The whole-circuit rows simulate the
+signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit 18a3689 (the commits
+after it change only documents). The whole-circuit rows simulate the
 extracted core, with its fingers regrouped into the schematic's instances, and the lumped transformer
 and coils, and the sign-off labels them so. The drop against the bare transformer and the block rows
 are taken on the schematic. Worst means worst over the four corners (tt, ss_hot, ss_cold, ff_cold)
@@ -45,23 +46,23 @@ and, for band figures, over 2.400 to 2.4835 GHz.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
-| NF (dB) | at most 5.5 | 3.86 | 5.26 (ss_hot) | extracted core | met |
-| Gain, EMF to output (dB) | at least 11 | 19.4 | 17.1 (ss_hot) | extracted core | met |
-| NF below the bare transformer's (dB) | at least 1.0, tt | 0.175 | | schematic | not met, out of reach |
+| NF (dB) | at most 5.5 | 3.94 | 5.38 (ss_hot) | extracted core | met |
+| Gain, EMF to output (dB) | at least 11 | 19.2 | 16.9 (ss_hot) | extracted core | met |
+| NF below the bare transformer's (dB) | at least 1.0, tt | 0.172 | | schematic | not met, out of reach |
 | Amplitude imbalance (dB) | at most 1.0 | 0.08 | 0.11 (ss_hot) | extracted core | met |
-| Imbalance under mismatch, 20 samples (dB) | at most 1.0 | | 0.21 (tt, sample 19) | extracted core | met |
-| S11 (dB) | at most -7 | -8.25 | -7.09 (ff_cold) | extracted core | met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 9.65 | 8.70 (ff_cold) | extracted core | met |
+| Imbalance under mismatch, 20 samples (dB) | at most 1.0 | | 0.21 (tt, sample 4) | extracted core | met |
+| S11 (dB) | at most -7 | -8.95 | -7.69 (ff_cold) | extracted core | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 9.60 | 8.66 (ff_cold) | extracted core | met |
 | abs(delta), 0.1 to 10 GHz | below 1 | 0.74 | 0.79 (ss_cold) | extracted core | met |
 | Power (mW) | at most 10, tt | 7.64 | | extracted core | met |
-| Transient gain at 2.44 GHz (dB) | at least 11 | 19.4 | 17.2 (ss_hot) | extracted core | met |
-| Wake-up after pd falls (ns) | at most 1000 | 413 | 555 (ss_cold) | extracted core | met |
+| Transient gain at 2.44 GHz (dB) | at least 11 | 19.3 | 17.1 (ss_hot) | extracted core | met |
+| Wake-up after pd falls (ns) | at most 1000 | 413 | 556 (ss_cold) | extracted core | met |
 | Supply peak after pd falls, over settled | at most 1.5 | 1.25 | 1.38 (ff_cold) | extracted core | met |
-| Model against transistors at 2.44 GHz (dB) | at most 0.5 | 0.016 | 0.017 (ff_cold) | model, blocks of the extracted core | met |
-| NF at tt, stretch (dB) | at most 4.5 | 3.86 | | extracted core | met |
-| Phase error, stretch (deg) | at most 5 | 5.43 | 5.58 (ff_cold) | extracted core | not met |
+| Model against transistors at 2.44 GHz (dB) | at most 0.5 | 0.015 | 0.017 (ff_cold) | model, blocks of the extracted core | met |
+| NF at tt, stretch (dB) | at most 4.5 | 3.94 | | extracted core | met |
+| Phase error, stretch (deg) | at most 5 | 5.37 | 5.52 (ff_cold) | extracted core | not met |
 
-The core alone passes drc and lvs in `signoff/core.toml` (150,610 um2), and draws 6.37 mA at tt
+The core alone passes drc and lvs in `signoff/core.toml` (151,011 um2, from 150,610 before Cex grew), and draws 6.37 mA at tt
 with its transformer and coils. The vaux loop has at least 88 degrees of phase margin and one
 unity-gain crossing at every corner (loop bench, schematic cells), and the start-up bench brings the
 aux current to within 0.001% of its operating point after a 1 us supply ramp at every corner
@@ -102,45 +103,79 @@ stand-in `tb/mixer_load.spice`, because .ac, .noise and .sp need a linear load.
 |---|---|---|---|
 | rfin | input | 0 V DC through the primary | 50 ohm antenna port |
 | lo2p, lo2n | input | sine, 0.3 V peak a side from 50 ohm | twice the LO, AC-coupled inside the lo cell |
-| bbip, bbin, bbqp, bbqn | output | vcm, 0.26 V (ss_cold) to 0.56 V (ff_cold) | into the baseband filter, 5.0 kohm a node with it |
+| bbip, bbin, bbqp, bbqn | output | vcm: 0.42 V (tt), 0.29 V (ss_hot), 0.26 V (ss_cold), 0.55 V (ff_cold) | into the baseband filter, 5.62 kohm and 0.5 pF a node |
 | iref | input | 50 uA sunk | as the front end |
 | pd | input | CMOS level, 1 = power-down | also stops the LO path and clamps vcm |
 | vdd, gnd | supply | 1.08 to 1.32 V | |
 
+The baseband filter must hold its input common mode at vcm and draw no DC current from the
+baseband nodes, over 0.25 to 0.56 V. A filter that sets its own common mode pulls the nodes off vcm
+through the switches and moves their on-resistance. The benches return the filter's stand-in to a
+copy of vcm.
+
 - The mixer is double-balanced. outp and outn share the four baseband nodes, so each node is
-  5.0 kohm (the filter's input in parallel with a bias resistor to vcm) for each RF side to see
-  mixer_load's 2.03 kohm. The derivation is in `spice/mixer.spice`. With 1.5 pF a node and the
-  filter's 0.5 pF the baseband pole is at 15.9 MHz.
+  5.0 kohm (the filter's input in parallel with a 43 kohm bias resistor, both to vcm) for each RF
+  side to see mixer_load's 2.03 kohm. The derivation is in `spice/mixer.spice`. With 1.5 pF a node
+  and the filter's 0.5 pF the node's own pole is at 15.9 MHz.
 - The switch drive holds the switches' on-resistance by their overdrive. A replica switch with its
-  gate at vdd carries the isw leg's 50 uA and sets vcm, open loop, so Rsw stays within 92 to 108 ohm
-  over the corners with no feedback loop to stabilise.
+  gate at vdd carries the isw leg's 50 uA and sets vcm, open loop, so there is no feedback loop to
+  stabilise. Rsw is 85 to 103 ohm over the corners at vcm, but 115 to 137 ohm 50 mV above vcm and
+  67 to 82 ohm 50 mV below it.
 - The LO path divides with two CML latches whose clock pairs have no tail, so the stack fits at
   1.08 V and -40 C. Tailless pairs into PMOS mirrors, with weak cross-coupled keepers, turn the
   latches' outputs into CMOS phases near 50% duty cycle, and each 25% pulse is formed by a NAND of
   adjacent phases just before its driver. The divider's start state flips the sign of I and Q
   together, not their order.
+- The mixer and the switch drive are drawn by `layout/mixer.py` (mixer 18,650 um2, switch drive
+  4,582 um2) and pass drc, lvs and their own rows in `signoff/mixer.toml` and
+  `signoff/swdrive.toml`. The eight switches sit in one row, I Q I Q | Q I Q I, with dummies at the
+  ends. The four LO lines run under the row, swap to the reverse order at the centre and are
+  shielded by grounded lines, which brought the extracted LO loads to within 0.4 fF of each other.
+  The replica keeps one 0.9 um finger, since 50 uA in one of the switch's 5 um fingers would leave
+  too little overdrive.
 
-The receiver's rows are the project's own, in `signoff/snapbalun.toml`, and run on the schematic of
-the mixer, the switch drive and the LO path, with the extracted core:
+![drawn mixer and switch drive](doc/mixer.png)
+
+The receiver's rows are the project's own, in `signoff/snapbalun.toml`. They run the extracted
+core, mixer and switch drive with the LO path on the schematic, so the sign-off labels them "on the
+schematic":
 
 | Row | Target | tt | Worst | Status |
 |---|---|---|---|---|
-| rx_gain, EMF to baseband I (dB) | at least 14 | 21.5 | 21.0 (ff_cold) | met |
-| iq_gain (dB) | at most 0.2 | 0.001 | 0.006 (ss_cold) | met |
-| iq_phase, from -90 deg (deg) | at most 2 | 0.001 | 0.009 (ss_cold) | met |
-| lo_leak at rfin (dBm) | at most -70 | -157 | -145 (ss_cold) | met |
-| mixer_zin, parallel (ohm) | 363 to 675 | 1059 | 4292 (ss_cold) | not met |
-| rx_power (mW) | at most 12, tt | 12.57 | | not met |
-| rsw, switch on-resistance (ohm) | 70 to 130 | 98 | 108 (ss_hot) | met |
-| lo_quadrature (deg) | at most 2 | 0.03 | 0.12 (ss_hot) | met |
-| lo_quadrature_mismatch, 20 samples (deg) | at most 3, tt | | 7.04 (sample 5) | not met |
-| lo_overlap, at vcm + Vth | 0 | 0 | 0 | met |
+| rx_gain, EMF to baseband I (dB) | at least 14 | 21.5 | 21.1 (ff_cold) | met |
+| mixer_gain, baseband I over RF at the mixer (dB) | at least -1.5 | -1.10 | -4.57 (ss_cold) | not met |
+| iq_gain (dB) | at most 0.2 | 0.0001 | 0.0014 (ss_cold) | met |
+| iq_phase, from -90 deg (deg) | at most 2 | 0.006 | 0.011 (ss_hot) | met |
+| iq_rotation, Q behind I at 40 MHz | 1 | 1 | 1 (every corner) | met |
+| lo_leak at rfin (dBm) | at most -70 | -132 | -124 (ss_cold) | met |
+| mixer_zin, parallel (ohm) | 363 to 675 | 1012 | 4228 (ss_cold) | not met |
+| rx_power (mW) | at most 12, tt | 12.55 | | not met |
+| rsw, switch on-resistance at vcm (ohm) | 70 to 130 | 93 | 85 to 103 | met |
+| rsw 50 mV above / below vcm (ohm) | 70 to 130 | 125 / 73 | 137 (ss_hot) / 67 (ff_cold) | not met |
+| lo_duty, conductance-weighted | at least 0.20 | 0.179 | 0.017 (ss_cold) | not met |
+| lo_duty, 20 samples | at least 0.20, tt | | 0.150 (sample 5) | not met |
+| lo_quadrature (deg) | at most 2 | 0.09 | 0.14 (ss_hot) | met |
+| lo_quadrature, 20 samples (deg) | at most 3, tt | | 7.04 (sample 5) | not met |
+| lo_overlap, at vcm + Vth, corners and 20 samples | 0 | 0 | 0 | met |
 | lo_divides at 4.80, 4.967, 5.5 GHz | 1 | 1 | 0 at 5.5 GHz (ss_cold, ss_hot) | not met |
-| lo_power (mW) | at most 4, tt | 4.74 | | not met |
+| lo_power (mW) | at most 4, tt | 4.72 | | not met |
 
-The planted fault lo_order, which exchanges lo90 and lo270 on the mixer's instance line, turns
-iq_phase to 180 degrees. The LO path divides in order at every corner over the band that CI runs,
-4.80 to 4.967 GHz, and the misses at 5.5 GHz are in its level shifters, not in the divider.
+The front end's gain from the EMF to outp - outn into the real mixer is 22.6 (tt) to 29.3 dB
+(ss_cold), against 19.3 dB into mixer_load, because the mixer is lighter than its stand-in where
+the LO pulses are weak.
+
+We traded the mixer's input for no overlap between adjacent switches. A 13 um switch on 0.4 V of
+overdrive met the rsw rows 50 mV either side of vcm and brought mixer_zin to 733 ohm at tt and
+2027 ohm at ss_cold, but its lower threshold made the LO pulses overlap at tt, ss_hot and ff_cold.
+The switch stays at 20 um on 0.3 V of overdrive, where lo_overlap holds at every corner and sample,
+and the conductance-weighted duty (0.017 at ss_cold) sets mixer_zin and mixer_gain. Under ideal
+rectangular pulses the same mixer reads 578 ohm at ss_cold. The missed rows come from the LO path's
+pulses, which are formed at rail level after the CML divider and shrink most at the slow corners.
+Three LO cells were tried for each of lo_duty, lo_divides and lo_quadrature_mismatch, and their
+records are in `doc/attempts/`. All of these rows are listed in `signoff/pending`.
+
+The planted fault lo_order, which exchanges lo90 and lo270 on the mixer's instance line, is caught
+by the 60 ns `rotation` bench, where iq_rotation turns to -1.
 
 The receiver's noise figure is not simulated, because ngspice has no periodic noise analysis. The
 front end's NF into mixer_load, whose resistors stand for the switches and the baseband, is the
@@ -153,15 +188,16 @@ runs in `make test`:
 
 | Part | Runs | CPU a run | Note |
 |---|---|---|---|
-| rx bench | 4 corners | 377 to 462 s | 1700 s for the four; 5 ps steps over 300 ns |
-| lo_order fault | 4 corners of rx | the same | iq_phase reruns at every corner |
-| lo bench | 4 corners at 4.80, 4.88, 4.967 and 5.5 GHz, and 20 mismatch samples at tt | 20 to 34 s | 973 s for the 36 |
+| rx bench | 4 corners | 314 to 402 s | 1456 s for the four, slowest at ff_cold; 5 ps steps over 300 ns |
+| rotation bench | 4 corners | 65 to 82 s | 60 ns through the whole receiver |
+| lo_order fault | 4 corners of rotation | 59 to 72 s | iq_rotation reruns at every corner |
+| lo bench | 4 corners at 4.80, 4.88, 4.967 and 5.5 GHz, and 20 mismatch samples at tt | 20 to 25 s | 781 s for the 36 |
 | front-end and block benches, model bench | 1 to 24 a bench | tran about 94 s, the others less | tran's is wall time from its run files, since it prints no CPU time |
-| core: extraction, drc, lvs, pex, its fault | 1 | under 1 minute | |
+| core, mixer, switch drive: extraction, drc, lvs, pex, rows | 1 each | under 1 minute each | the core's fault too |
 
-The `spec` group of `signoff/snapbalun.toml` took 492 s and its three faults 752 s on 8 cores, and
-the whole `.ci/run` in a fresh clone with an empty HOME took 21 min 42 s (80 CPU minutes), against
-the 30 minute target. The rx runs set the critical path, so a machine with fewer cores stretches the
+The `spec` group of `signoff/snapbalun.toml` took 438 s and its three faults 149 s on 8 cores, and
+the whole `.ci/run` in a fresh clone with an empty HOME took 11 min 28 s (60 CPU minutes), against
+the 25 minute target. The rx runs set the critical path, so a machine with fewer cores stretches the
 run roughly in proportion to the CPU time.
 
 ## Design notes
@@ -173,10 +209,11 @@ run roughly in proportion to the CPU time.
 - The pair's current, reflected by the transformer, lowers the input conductance and turns the input
   toward a capacitance. That limits the current to 0.3 mA by S11 at ff_cold and by K, and it limits
   the drop against the bare transformer to 0.17 dB (table in `doc/failures.rst`).
-- M3/M4 are 600 um in 15 instances at 2.8 mA a side, behind Cc 18 pF, with Cex 1.4 pF and 1.0 nH
-  degeneration coils. The total gate capacitance sets both S11 and NF, and Cex is the smallest that
-  holds S11 at ff_cold on the extracted core. Cc is the smallest that holds it too (-7.09 dB at
-  ff_cold at 18 pF, -6.94 dB at 16.8 pF).
+- M3/M4 are 600 um in 15 instances at 2.8 mA a side, behind Cc 18 pF, with Cex 1.5 pF and 1.0 nH
+  degeneration coils. The total gate capacitance sets both S11 and NF. Cex is the smallest that
+  keeps 0.5 dB of S11 margin at ff_cold on the extracted core (-7.69 dB, against -7.09 dB at 1.4 pF),
+  at 0.12 dB of NF at ss_hot. A larger Cc would give the same margin, but 22 pF lifts the supply's
+  peak after pd falls to 1.51 times its settled current, so Cc stays at 18 pF.
 - The vaux line comes from a replica of M1 over one M2 finger and a loop that holds the reference
   leg at the s2 voltage, so M2's current does not follow DIBL with the supply. The aux current stays
   within 2.1% of 0.3 mA over the corners (bias bench, schematic).
@@ -204,7 +241,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that f
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, Icarus and Verilator if missing, draws and extracts the core, runs every bench of `signoff/snapbalun.toml` at the typical corner, prints their figures and then the rows that miss |
+| `make` | installs the Python packages into build/venv, Icarus and Verilator if missing, draws and extracts the core, the mixer and the switch drive, runs every bench of `signoff/snapbalun.toml` at the typical corner, prints their figures and then the rows that miss |
 | `make test` | the same set-up, the Python tests, the model's testbench in Icarus and Verilator, `signoff/pending`, and `signoff run` on each configuration in `signoff/` |
 | `make datasheet` | a fresh `signoff run` of `signoff/snapbalun.toml`, then the datasheet's plots and tables from it |
 | `make crossings` | the block and whole-circuit benches at the crossing corners outside CI (`doc/crossings.rst`) |
