@@ -17,9 +17,12 @@ Rlon lon lo2n 50
 Xrx rfin lo2p lo2n bbip bbin bbqp bbqn iref pd vdd 0 receiver
 
 * BASEBAND FILTER INPUT
-* the same stand-in as tb/rx.spice
-XRfi bbip bbin 0 rppd w=1u l=43.5u
-XRfq bbqp bbqn 0 rppd w=1u l=43.5u
+* the same stand-in as tb/rx.spice, returned to a copy of the receiver's vcm
+Efilter filter 0 xrx.vcm 0 1
+XRfip bbip filter 0 rppd w=1u l=21.6u
+XRfin bbin filter 0 rppd w=1u l=21.6u
+XRfqp bbqp filter 0 rppd w=1u l=21.6u
+XRfqn bbqn filter 0 rppd w=1u l=21.6u
 XCfip bbip 0 cap_cmim w=18.26u l=18.26u
 XCfin bbin 0 cap_cmim w=18.26u l=18.26u
 XCfqp bbqp 0 cap_cmim w=18.26u l=18.26u
