@@ -37,8 +37,10 @@ models outside the core (Q 8 at 2.4 GHz, as specified), attached at the top leve
 ## Results
 
 The figures below come from `signoff run signoff/snapbalun.toml` and `signoff run
-signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit 18a3689 (the commits
-after it change only documents). The whole-circuit rows simulate the
+signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit 18a3689. The commits
+after it change documents and the rotation bench's filter stand-in, which now returns to vcm as
+the rx bench's does; that bench was rerun at four corners with `signoff sim` (iq_rotation 1 at
+each) and with the lo_order fault at tt (-1). The whole-circuit rows simulate the
 extracted core, with its fingers regrouped into the schematic's instances, and the lumped transformer
 and coils, and the sign-off labels them so. The drop against the bare transformer and the block rows
 are taken on the schematic. Worst means worst over the four corners (tt, ss_hot, ss_cold, ff_cold)
