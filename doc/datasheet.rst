@@ -213,19 +213,24 @@ about 140 ohm and cost about 10 dB of gain.
 - ``tb/mixer_load.spice`` holds the derivation and ``python/snapbalun/mixer.py`` the formulas.
 
 The receiver's own mixer (``spice/mixer.spice``, drawn) has 20 um switches at 85 to 103 ohm over the
-corners with vcm from the switch drive (``swdrive`` bench, extracted). Its LO pulses are rounded at
-the slow corners, and the conductance-weighted duty of the switch gates (the integral of
-max(0, Vg - vcm - Vth) over (vdd - vcm - Vth) T) is 0.179 at tt and 0.017 at ss_cold against the
-0.20 that a 25% mixer needs (``lo`` bench). The parallel input resistance therefore reads 1012 ohm
-at tt and up to 4228 ohm at ss_cold (``rx`` bench), above the stand-in's 519 ohm, and the front end's
-gain into the real mixer rises from 22.6 dB (tt) to 29.3 dB (ss_cold). The front end's rows keep the
-stand-in, which stays the conservative load.
+corners with vcm from the switch drive (``swdrive`` bench, extracted). The LO path's buffered pulse
+gates keep each switch gate above vcm + Vth for 21.5 to 23.9% of the period at every corner, and the
+conductance-weighted duty of the gates (the integral of max(0, Vg - vcm - Vth) over
+(vdd - vcm - Vth) T) is 0.192 at tt and 0.165 at ss_cold against the 0.20 that a 25% mixer needs
+(``lo`` bench). The mixer converts at -1.03 to -1.16 dB from the RF differential voltage to I at
+every corner, and its parallel input resistance reads 898 ohm at tt and up to 1189 ohm at ss_cold
+(``rx`` bench), above the stand-in's 519 ohm. The front end's gain into the real mixer is 22.1 dB at
+tt and 21.6 to 25.6 dB over the corners. The front end's rows keep the stand-in, which stays the
+conservative load.
 
-We made one trade on the receiver. A 13 um switch on 0.4 V of replica overdrive held Rsw within 70 to
-130 ohm with the switch's source 50 mV either side of vcm and brought mixer_zin to 733 ohm at tt, but
-its threshold, 0.13 V lower, made adjacent LO pulses overlap at tt, ss_hot and ff_cold. We kept the
-20 um switch on 0.3 V, which holds no overlap at every corner and over 20 mismatch samples, and we
-list mixer_zin, mixer_gain and the two rsw rows 50 mV from vcm.
+We made two trades on the receiver.
+
+- LO power for conversion at every corner. The first LO cell drew 4.72 mW, but its pulses reached
+  vcm + Vth for only 11% of the period at ss_cold, where the mixer converted at -4.57 dB and read
+  4228 ohm. The buffered pulse gates draw 7.22 mW at tt, and the receiver 15.05 mW.
+- The rsw window for vcm's range. A switch on 0.35 V or more of replica overdrive holds Rsw within
+  70 to 130 ohm with its source 50 mV either side of vcm, but puts vcm at 0.20 V or less at
+  ss_cold, below the filter's 0.25 V. We kept the 20 um switch on 0.3 V.
 
 Noise
 -----
@@ -302,11 +307,10 @@ Each is listed in ``signoff/pending`` with its best figure, and its attempts are
 - lna_gain, 18.13 dB at ss_hot against 19 from the balun's output impedance. The current that would
   reach it costs about 1 dB of S11 at ff_cold, past the s11 limit on the extracted core.
 - Phase error, a stretch row, 5.52 degrees at ff_cold against 5.
-- The receiver's mixer_zin (4228 ohm at ss_cold against 363 to 675), mixer_gain (-4.57 dB at
-  ss_cold against -1.5), rsw 50 mV above and below vcm (137 and 67 ohm against 70 to 130),
-  rx_power (12.55 mW at tt against 12), and the LO path's lo_duty (0.017 at ss_cold against 0.20, and
-  0.150 over 20 samples at tt), lo_power (4.72 mW against 4), lo_divides at 5.5 GHz at ss_cold and
-  ss_hot, and lo_quadrature_mismatch (7.04 against 3 degrees). These run the extracted mixer and
-  switch drive with the LO path on the schematic. lo_duty, lo_divides, lo_quadrature_mismatch and
-  mixer_zin each have three recorded attempts in ``doc/attempts``.
+- The receiver's mixer_zin (1189 ohm at ss_cold against 363 to 675), rsw 50 mV above and below vcm
+  (137 and 67 ohm against 70 to 130), rx_power (15.05 mW at tt against 12), and the LO path's
+  lo_duty (0.165 at ss_cold against 0.20, and 0.162 over 20 samples at tt), lo_power (7.22 mW
+  against 4), lo_divides at 5.5 GHz at ss_cold and ss_hot, and lo_quadrature_mismatch (8.51 against
+  3 degrees). These run the extracted mixer and switch drive with the LO path on the schematic.
+  Each has three or more recorded attempts in ``doc/attempts`` or ``doc/failures.rst``.
 - NF at ss_hot with the metal 30% high, a crossing outside CI, 5.83 dB against 5.5.

@@ -335,26 +335,30 @@ and the LO path on the schematic.
      - The LO pulses peak at 0.94 V at ss_hot and 0.85 V at ss_cold against a threshold of
        0.77 and 0.78 V, and at ss_cold no switch conducts for 54% of the period.
      - serious
-     - Not fixed. Three LO cells were tried (larger gates and drivers, a third converter stage,
-       buffered phases with 36 um drivers). The best held no overlap at 4.88 GHz with lo_duty
-       0.152 at ss_cold, but drew 8.86 mW and overlapped at ss_hot at 4.967 GHz. The landed cell
-       stays, and lo_duty is listed with its three records.
-     - ``lo`` bench, rows lo_duty and lo_duty_mismatch; ``doc/attempts/lo_duty_1.rst`` to ``_3``
+     - Partly fixed. Phase buffers, a NAND that starts each pulse in a 24 um driver PMOS and an
+       inverter on the earlier phase that ends it through a separate NMOS keep the gates above
+       vcm + Vth for 21.5 to 23.9% of the period at every corner. lo_duty reads 0.165 at
+       ss_cold and 0.192 at tt, against 0.20, at 7.22 mW for the LO path, and is listed with
+       five records (pulses formed in CML and four rail-level formers among them).
+     - ``lo`` bench, rows lo_duty and lo_duty_mismatch; ``doc/attempts/lo_duty_1.rst`` to ``_5``
    * - V21
      - Time above the threshold does not set the mixer's input. The conductance-weighted duty
        does, and it reads 0.016 at ss_cold.
      - serious
      - Rows lo_duty (0.20), mixer_gain (-1.5 dB) and mixer_gain's companion mixer_zin, which stays
-       binding. The mixer meets mixer_zin under ideal pulses with 10 ps edges (578 ohm at
-       ss_cold), so the distance lies in the LO path. Both rows are listed.
-     - ``rx`` bench, rows mixer_gain and mixer_zin; ``doc/attempts/mixer_zin_1.rst`` to ``_3``
+       binding. With the buffered pulse gates (V20) mixer_gain reads -1.03 to -1.16 dB and is
+       met at every corner, and mixer_zin reads 712 to 1189 ohm. The mixer meets mixer_zin
+       under ideal pulses with 10 ps edges (578 ohm at ss_cold), so the distance lies in the
+       LO path's edges. mixer_zin is listed.
+     - ``rx`` bench, rows mixer_gain and mixer_zin; ``doc/attempts/mixer_zin_1.rst`` to ``_4``
    * - V22
      - A filter whose input sits at its own common mode pulls each baseband node off vcm.
      - serious
      - The filter holds its input common mode at vcm and draws no DC current, and the benches
-       return its stand-in to vcm. vcm reads 0.26 V (ss_cold) to 0.55 V (ff_cold). Rsw 50 mV either side of vcm
-       needs about 0.4 V of overdrive, which the LO pulses do not allow (V20), so rsw_above and
-       rsw_below are listed.
+       return its stand-in to vcm. vcm reads 0.26 V (ss_cold) to 0.55 V (ff_cold). Rsw 50 mV
+       either side of vcm needs about 0.35 V of overdrive, which puts vcm at 0.20 V at ss_cold,
+       below the filter's 0.25 V, so rsw_above and rsw_below are listed with three records
+       (``doc/attempts/rsw_window_1.rst`` to ``_3``).
      - ``swdrive`` bench, rows rsw, rsw_above, rsw_below; ``swdrive`` configuration, row swdrive_vcm
    * - V23
      - Edges retimed from a rail-level 2xLO clock cannot toggle at 5.5 GHz at ss.
@@ -366,12 +370,14 @@ and the LO path on the schematic.
      - serious
      - Not fixed. Converter pairs, mirrors and keepers at four times the area with 1.5 times
        the latch current gave 1.07 to 6.44 degrees, because the longer devices slowed the
-       stages behind them. Listed with three records.
+       stages behind them. Mismatch on one block at a time puts most of the spread in the
+       converters (rms 4.16 degrees) and the pulse gates (1.70). With the phase buffers of V20
+       the row reads 8.51 degrees. Listed with four records.
      - ``lo`` bench over 20 samples, row lo_quadrature_mismatch
    * - V25
      - Overlap was judged at the corners only.
      - minor
-     - lo_overlap and lo_duty also run over the 20 samples at tt. lo_overlap reads 0 in every sample, and lo_duty 0.150 to 0.182.
+     - lo_overlap and lo_duty also run over the 20 samples at tt. lo_overlap reads 0 in every sample, and lo_duty 0.162 to 0.186.
      - ``lo`` bench, rows lo_overlap_mismatch and lo_duty_mismatch
    * - V26
      - The replica has one 0.9 um finger against the switch's 5 um fingers.
@@ -384,13 +390,15 @@ and the LO path on the schematic.
      - minor
      - Not fixed. More latch current and larger converters, and a 1:1.6 converter mirror, were
        tried. The mirror ratio that brings the phases to 47% at 5.5 GHz loses the ss_cold pulses
-       at 4.88 GHz. Listed with three records.
+       at 4.88 GHz. Converters that hold the phases near 50% met the row with the buffered
+       pulse gates, but cut lo_duty at the ss corners to 0.133. Listed with four records.
      - ``lo`` bench at 4.80, 4.967 and 5.5 GHz, row lo_divides
    * - V28
      - lo_order reran the 300 ns rx transient at every corner, and CI took 27 minutes.
      - serious
      - A 60 ns bench through the receiver (2.48 GHz tone, 40 MHz baseband) gives the row
-       iq_rotation, and lo_order now fails it (-1 at tt). It takes 76 to 112 s a corner.
+       iq_rotation, and lo_order now fails it (-1 at tt). It takes about 116 s a corner with the
+       buffered pulse gates.
      - ``rotation`` bench, row iq_rotation; fault lo_order
    * - V29
      - S11 at ff_cold on the extraction had 0.09 dB of margin.

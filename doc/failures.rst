@@ -884,3 +884,163 @@ in the drawn mixer too. With the extracted mixer and switch drive (``signoff sim
 50 mV below, and vcm runs from 0.26 V (ss_cold) to 0.55 V (ff_cold). rsw_above and rsw_below are
 listed. The block rows that had been set for the 13 um design were set for the 20 um one: the LO
 load per phase (38.9 to 45.9 fF, extracted) is held to 50 fF, and vcm to 0.25 to 0.56 V.
+
+The Rsw window against vcm's lower bound
+----------------------------------------
+
+Cause: the replica holds the switch's overdrive constant, so Rsw at vcm still moves with mobility
+from 85 ohm (ff_cold) to 103 ohm (ss_hot), and 50 mV at the source moves a 0.30 V overdrive by a
+sixth. The window of 70 to 130 ohm allows a spread of 1.86, and the first design spreads 2.05. About
+0.35 V of overdrive brings the spread to 1.83 (15.8 um switch, 0.6 um replica: rsw_above 111.5 to
+129.7 ohm, rsw_below 70.7 to 85.1 ohm), but vcm then falls to 0.20 V at ss_cold, below the filter's
+0.25 V (``swdrive`` bench on the schematics, ``signoff sim --schematic``, 2026-12-24).
+
+Fix: none that holds both with a constant-overdrive replica. The first design keeps vcm in the
+filter's range, and rsw_above and rsw_below stay listed (doc/attempts/rsw_window_1.rst to _3.rst).
+
+Switch gates short of the threshold at the slow corners
+-------------------------------------------------------
+
+Cause: the first LO cell formed each pulse in a NAND of adjacent phases and passed it through an
+8u/12u driver, whose rising edge had to climb to 0.30 V under vdd. At ss_cold the pulse lost 65 ps
+there (14 ps at tt), stayed above vcm + Vth for 11% of the period, and mixer_gain read -4.57 dB
+(CI run of 2026-12-24, extracted mixer).
+
+Fix: two-inverter phase buffers, a NAND that starts the pulse in a 24 um driver PMOS, and an
+inverter on the end phase that drives a separate 12 um end NMOS, so that the end does not wait for
+the driver's gate. The pulses now stay above vcm + Vth for 21.5 to 23.9% of the period at every
+corner, lo_duty reads 0.165 at ss_cold, and mixer_gain -1.03 to -1.16 dB (``lo`` and ``rx``
+benches, ``signoff sim``, 2026-12-24, runs build/dev/lead/lo_pe8 and rx_pe8). The LO path draws
+7.22 mW at tt instead of 4.72 mW.
+
+CML pulse gates on the divider's outputs
+----------------------------------------
+
+Cause: the tail-less latches swing 0.53 to 0.99 V at ss_cold and 0.42 to 1.10 V at tt, and every
+device hung on their outputs cuts this. AND gates of adjacent phases (two steered pairs into shared
+loads) at 50 to 100 uA a tail did not steer fully from that swing, so the pulse rose 0.02 to 0.17 V
+above zero at tt and at most 0.09 V at ss_cold (never, in one sizing), against 0.4 to 0.6 V below. With six devices a
+latch node the swing fell to 0.60 to 0.96 V at ss_cold, and with 2 um pairs at about 160 uA the
+divider's edges came 116 to 220 ps apart at tt instead of 102.5 ps.
+
+Fix: not found with the divider as it is. A CML buffer between the latch and the gates (250 uA,
+2 kohm) kept the divider, but its own low level then left the gates' off devices within a threshold
+of their sources. Runs: scratch ``lo`` bench deck, 2026-12-24, tt and ss_cold, 4.88 GHz, LO cell,
+mixer and switch drive on the schematic (cells c1 to c11).
+
+Offset current off the tails' ratio
+-----------------------------------
+
+Cause: the offset that places an AND gate's threshold between the one-phase and two-phase states
+came from an ilo mirror device with its drain at the loads (0.6 to 0.9 V), while the tails sat at
+0.3 to 0.4 V. With l = 0.13 um it carried about 63 uA against the tails' 34 uA at tt, and the gate's
+output never went positive.
+
+Fix: the offset is a replica pair, both drains on the true side, on one of the gate's own inputs,
+so that its source and tail sit where the steered pairs' do. Each latch node then carries one more
+device, which is what pushed the swing down in the note above. Runs: as above, cells c1 to c3.
+
+CMOS gates driven straight from the latch
+-----------------------------------------
+
+Cause: the latch's low level (0.42 V at tt, 0.53 V at ss_cold) is near an NMOS threshold, so an NMOS
+gated by it is never off. The landed pulse gate with its start input on the latch output gave
+pulses 48.6 to 48.8% wide (lo_overlap 81 at tt). A mirror fed by a stack of the start and end phases
+conducted in the one-phase states and stayed high for 36.6% of the period.
+
+Fix: none. Any CMOS gate on the latch outputs needs a level shift or a converter, as the landed
+cell has. Runs: as above, cells s1 and c12 to c14.
+
+NOR switch drivers widen the pulses at the slow corners
+-------------------------------------------------------
+
+Cause: with the pulse formed in the driver itself (two series PMOS, two parallel NMOS), the end
+of a pulse is the falling edge through the end NMOS and the start of the next is the rising edge
+through the series pair. At ss_cold and ss_hot the pair's rise and the NMOS fall both slow, but the
+fall reaches vcm + Vth later against the period, so the pulses stayed 2.5 to 5% of the period
+wider than at tt. Runs: ``lo`` bench deck, 2026-12-24, schematic, 13 um switch, 4.88 GHz, 32u+32u
+pair with a 16u end NMOS: 21.7% at tt, 24.1% at ss_cold, 26.7 to 27.2% at ss_hot (overlap 80);
+with a 10u end NMOS 24.8% at tt and 28.6% at ss_cold (overlap 80).
+
+Fix: not used. The series pair also needs four times the gate area of a single PMOS for the same
+rise, and the LO path drew 6.5 to 8.1 mW at tt.
+
+A 100 ps pulse is lost in a NAND and inverter chain at ss_cold
+--------------------------------------------------------------
+
+Cause: a NAND (3u stack, 5u end PMOS) followed by 1.5u/3u and 4u/8u inverters narrowed the pulse
+in each stage at ss_cold until the driver's gate stayed above 0.48 V and the lines never rose
+(lo_divides 0), while tt read 24.8%. Run: ``lo`` bench deck, 2026-12-24, schematic, 13 um switch,
+ss_cold and tt, 4.88 GHz.
+
+Fix: the pulse is formed one stage before the driver, and the phases are buffered instead.
+
+Converter outputs short of the rails at ss_cold
+-----------------------------------------------
+
+Cause: loaded with the NAND stacks of the pulse formers (12u NMOS and 8u PMOS a phase), the
+converters' outputs swung from 0.08 to 1.05 V at ss_cold (vdd 1.08 V) with slow edges. The NAND
+then switched 57 ps after its phase against 25 ps for a lightly loaded inverter on another phase,
+and the pulses shrank to 17.1% at ss_cold while tt read 24.8%. Run: ``lo`` bench deck,
+2026-12-24, schematic, 13 um switch, 4.88 GHz.
+
+Fix: two-inverter phase buffers (2u/4u, 6u/12u) between the converters and the pulse formers.
+With them the same cell read 26.1% at tt and 25.9 to 26.2% at ss_cold.
+
+Pulses at ss_hot wider than at ss_cold
+--------------------------------------
+
+Cause: vcm + Vth sits at 0.58 of vdd at ss_hot against 0.62 at ss_cold, and the edges are slow
+at both, so the width at the threshold is 2.0 to 2.3% of the period larger at ss_hot in every
+sizing of the proposed cell. Clearing overlap at ss_hot leaves ss_cold at 22.1% (lo_duty 0.164).
+Runs: ``lo`` bench deck, 2026-12-24, schematic, 13 um switch, 4.88 GHz, end inverter PMOS 8u to
+14u.
+
+Fix: not found. An 8u NMOS from the next line on each driver narrowed ss_hot by 0.6% only.
+
+LO power with the present divider and converters
+------------------------------------------------
+
+Cause: the LO path without any pulse former draws 2.25 mW at tt (converter outputs unloaded),
+which leaves 1.75 mW for four switch drivers. Each LO line alone (two 13 um gates, 25 fF of wire
+and the driver's drains) is about 80 fF, 1.1 mW for the four at 2.44 GHz and 1.2 V, and a rise
+fast enough for lo_duty 0.20 at ss_cold needs a driver PMOS of about 20 um with a sharp gate edge
+(a 20 um PMOS driven by a 20 ps step lost 11 ps of weighted duty at ss_cold, a 12 um one 20 ps).
+Every former tried drew 5.1 to 8.1 mW for the whole path. Runs: ``lo`` bench deck, 2026-12-24,
+schematic, 13 um switch, tt; the driver figures from a single-driver deck at ss_cold.
+
+Fix: none within the LO pulse former.
+
+Self-biased inverter too slow at ss_cold
+----------------------------------------
+
+Cause: an inverter held at its own threshold by a feedback resistor sits at about 0.54 V at
+1.08 V and -40 C, where both its devices are near threshold. Driven AC-coupled from a latch
+output (0.31 to 0.40 V swing at 5.5 GHz), its gain at 2.75 GHz was about 1 (ap 0.37 to 0.70 V,
+bp 0.48 to 0.63 V), and the phases stuck (``lo`` bench deck, 2026-12-24, ss_cold, flo2 = 5.5 GHz,
+schematic).
+
+Fix: the latch output first passes the tailless pair and 1:2 mirror, whose output swings 0.28 to
+0.96 V there, and the self-biased inverter has no head switch and a light load (1u/2u). Its
+output then swings 0.09 to 1.02 V and the phases sit at 48.4% (same deck).
+
+Inverters after a limited swing widen the phases
+------------------------------------------------
+
+Cause: with the self-biased inverter's output at 48.7% but 0.26 to 0.86 V, the two inverters
+behind it took the phases to 58% at ss_cold and 5.5 GHz, and their P:N ratio moved the phases from
+72% (1.5) to 58% (2) to 35% (2.5) to stuck (3) (``lo`` bench deck, 2026-12-24, schematic).
+
+Fix: a full swing before the inverters with fixed thresholds (see above), so that their threshold
+spread meets a steep edge.
+
+AC-coupled converter settles inside the judged window
+-----------------------------------------------------
+
+Cause: the self-biased inverter's operating point settles through its 20 kohm feedback and 50 fF
+coupling capacitor, but in large-signal operation the loop gain is below 1, and c0 against c180
+still moves by 0.7 degrees between 5 and 18 ns at tt (``lo`` bench deck, 2026-12-24, schematic).
+Mismatch samples read part of that motion.
+
+Fix: not found; 10 kohm feedback did not lower the spread (rms 3.42 against 3.28 degrees, 4
+samples).

@@ -41,13 +41,21 @@ Xlatchb qbp qbn ia ib ckn ckp vdd gnd lo_latch
 Xlevel0 ia ib c0 c180 pd pdb vdd gnd lo_level
 Xlevel90 qbp qbn c90 c270 pd pdb vdd gnd lo_level
 
+* PHASE BUFFERS
+* The converters swing short of the rails at ss_cold with slow edges, and pulse gates fed
+* from them directly started their pulses 57 ps after the phase there.
+Xbuf0 c0 b0 vdd gnd lo_buffer
+Xbuf90 c90 b90 vdd gnd lo_buffer
+Xbuf180 c180 b180 vdd gnd lo_buffer
+Xbuf270 c270 b270 vdd gnd lo_buffer
+
 * PULSES AND DRIVERS
 * Each pulse starts on its own phase and ends when the one before falls, so every phase
 * drives one start input and one end input and the four paths stay alike.
-Xgate0 c0 c270 lo0 vdrv vdd gnd lo_pulse
-Xgate90 c90 c0 lo90 vdrv vdd gnd lo_pulse
-Xgate180 c180 c90 lo180 vdrv vdd gnd lo_pulse
-Xgate270 c270 c180 lo270 vdrv vdd gnd lo_pulse
+Xgate0 b0 b270 lo0 vdrv vdd gnd lo_pulse
+Xgate90 b90 b0 lo90 vdrv vdd gnd lo_pulse
+Xgate180 b180 b90 lo180 vdrv vdd gnd lo_pulse
+Xgate270 b270 b180 lo270 vdrv vdd gnd lo_pulse
 .ends lo
 
 .subckt lo_latch qp qn dp dn track hold vdd gnd
@@ -115,17 +123,32 @@ Xwoutp outp gnd cparasitic c=3f
 Xwoutn outn gnd cparasitic c=3f
 .ends lo_level
 
+* PHASE BUFFER
+.subckt lo_buffer in out vdd gnd
+XMn1 mid in gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XMp1 mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMn2 out mid gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2           ; two NAND inputs and an end inverter, 42 um of gate
+XMp2 out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+Xwmid mid gnd cparasitic c=1f
+Xwout out gnd cparasitic c=3f
+.ends lo_buffer
+
 * 25% PULSE AND SWITCH DRIVER
-* The pulse is formed in the last gate before the driver, because a 100 ps pulse shrinks in
-* every stage it crosses at ss_cold. start drives the lower NMOS and end the upper one, and
-* the start input's PMOS is small because the end input always releases n first.
+* The NAND turns the driver's PMOS on for the pulse, and an inverter on the end input turns
+* Mend on, so that the pulse's end does not wait for pbb to cross the PMOS's threshold. The
+* end inverter's PMOS sets the width: with 8 um the widest pulse at vcm + Vth is 24.4% of the
+* period (ss_hot, 4.967 GHz), and 12 um leaves ss_cold at 19.6%.
 .subckt lo_pulse start end out vdrv vdd gnd
-XMna n end x gnd sg13_lv_nmos w=8u l=0.13u ng=2               ; 6 um left the ss_cold pulse below vcm + Vth
-XMnb x start gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
-XMpa n end vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2             ; sets the pulse's end
-XMpb n start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; never sets an edge
-XMn5 out n gnd gnd sg13_lv_nmos w=8u l=0.13u ng=4             ; 12 um pulls the pulse's end in too far at ss_cold
-XMp5 out n vdrv vdrv sg13_lv_pmos w=12u l=0.13u ng=4          ; two 20 um switch gates and 25 fF of wire
-Xwn n gnd cparasitic c=5f
+XMna pbb end x gnd sg13_lv_nmos w=12u l=0.13u ng=2
+XMnb x start gnd gnd sg13_lv_nmos w=12u l=0.13u ng=2          ; sets the pulse's start
+XMpa pbb end vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2           ; turns the driver off at the end
+XMpb pbb start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; never sets an edge
+XMpe e end vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2             ; sets the pulse's end
+XMne e end gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1             ; e falls a quarter period before the pulse starts
+XMdrive out pbb vdrv vdrv sg13_lv_pmos w=24u l=0.13u ng=4     ; two 20 um switch gates and their lines
+XMend out e gnd gnd sg13_lv_nmos w=12u l=0.13u ng=2
+XMhold out pbb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1         ; holds the line low between pulses
+Xwpbb pbb gnd cparasitic c=3f
+Xwe e gnd cparasitic c=2f
 Xwout out gnd cparasitic c=10f
 .ends lo_pulse

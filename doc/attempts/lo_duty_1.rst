@@ -1,5 +1,5 @@
 lo_duty, attempt 1: larger pulse gates and drivers in the first LO cell
-======================================================================
+=======================================================================
 
 The converters, the pulse NANDs and the drivers of the first LO cell were scaled up together:
 converter output stage 4u/8u with keepers at half its size, first inverter 2u/4u, NAND stack

@@ -1,5 +1,5 @@
 lo_duty, attempt 2: a third inverter stage in the converters
-===========================================================
+============================================================
 
 Each CML-to-CMOS converter got a third inverter stage (20u/7u) with keepers of 2u/4u, so that
 its outputs drive the pulse NANDs (16u stack, 16u end PMOS) with fast edges, and the drivers were

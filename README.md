@@ -97,7 +97,7 @@ stand-in `tb/mixer_load.spice`, because .ac, .noise and .sp need a linear load.
                                                   ^    ^    ^    ^       --> bbqp bbqn (Q)
                                         lo0  lo90  lo180  lo270 (25% pulses)
  lo2p, lo2n (4.80 to 4.967 GHz) --> lo: buffer, CML divide-by-2, CMOS level shifters,
-                                        pulse NANDs, drivers
+                                        phase buffers, pulse gates, drivers
  bias (in the core) --ilo 50 uA--> lo        --isw 50 uA--> swdrive: replica switch sets vcm
 ```
 
@@ -125,9 +125,10 @@ copy of vcm.
   67 to 82 ohm 50 mV below it.
 - The LO path divides with two CML latches whose clock pairs have no tail, so the stack fits at
   1.08 V and -40 C. Tailless pairs into PMOS mirrors, with weak cross-coupled keepers, turn the
-  latches' outputs into CMOS phases near 50% duty cycle, and each 25% pulse is formed by a NAND of
-  adjacent phases just before its driver. The divider's start state flips the sign of I and Q
-  together, not their order.
+  latches' outputs into CMOS phases near 50% duty cycle, and two inverters buffer each phase. Each
+  25% pulse is started by a NAND of adjacent phases, which turns on a 24 um driver PMOS, and ended
+  by an inverter on the earlier phase, which turns on a separate end NMOS without waiting for the
+  driver's gate. The divider's start state flips the sign of I and Q together, not their order.
 - The mixer and the switch drive are drawn by `layout/mixer.py` (mixer 18,650 um2, switch drive
   4,582 um2) and pass drc, lvs and their own rows in `signoff/mixer.toml` and
   `signoff/swdrive.toml`. The eight switches sit in one row, I Q I Q | Q I Q I, with dummies at the
@@ -144,37 +145,43 @@ schematic":
 
 | Row | Target | tt | Worst | Status |
 |---|---|---|---|---|
-| rx_gain, EMF to baseband I (dB) | at least 14 | 21.5 | 21.1 (ff_cold) | met |
-| mixer_gain, baseband I over RF at the mixer (dB) | at least -1.5 | -1.10 | -4.57 (ss_cold) | not met |
-| iq_gain (dB) | at most 0.2 | 0.0001 | 0.0014 (ss_cold) | met |
-| iq_phase, from -90 deg (deg) | at most 2 | 0.006 | 0.011 (ss_hot) | met |
+| rx_gain, EMF to baseband I (dB) | at least 14 | 21.0 | 20.4 (ss_hot) | met |
+| mixer_gain, baseband I over RF at the mixer (dB) | at least -1.5 | -1.08 | -1.16 (ss_hot) | met |
+| iq_gain (dB) | at most 0.2 | 0.0002 | 0.0003 (ss_hot) | met |
+| iq_phase, from -90 deg (deg) | at most 2 | 0.008 | 0.009 (ss_cold) | met |
 | iq_rotation, Q behind I at 40 MHz | 1 | 1 | 1 (every corner) | met |
-| lo_leak at rfin (dBm) | at most -70 | -132 | -124 (ss_cold) | met |
-| mixer_zin, parallel (ohm) | 363 to 675 | 1012 | 4228 (ss_cold) | not met |
-| rx_power (mW) | at most 12, tt | 12.55 | | not met |
+| lo_leak at rfin (dBm) | at most -70 | -134 | -133 (ss_cold) | met |
+| mixer_zin, parallel (ohm) | 363 to 675 | 898 | 1189 (ss_cold) | not met |
+| rx_power (mW) | at most 12, tt | 15.05 | | not met |
 | rsw, switch on-resistance at vcm (ohm) | 70 to 130 | 93 | 85 to 103 | met |
 | rsw 50 mV above / below vcm (ohm) | 70 to 130 | 125 / 73 | 137 (ss_hot) / 67 (ff_cold) | not met |
-| lo_duty, conductance-weighted | at least 0.20 | 0.179 | 0.017 (ss_cold) | not met |
-| lo_duty, 20 samples | at least 0.20, tt | | 0.150 (sample 5) | not met |
-| lo_quadrature (deg) | at most 2 | 0.09 | 0.14 (ss_hot) | met |
-| lo_quadrature, 20 samples (deg) | at most 3, tt | | 7.04 (sample 5) | not met |
+| lo_duty, conductance-weighted | at least 0.20 | 0.192 | 0.165 (ss_cold) | not met |
+| lo_duty, 20 samples | at least 0.20, tt | | 0.162 (sample 11) | not met |
+| lo_quadrature (deg) | at most 2 | 0.06 | 0.11 (ss_hot) | met |
+| lo_quadrature, 20 samples (deg) | at most 3, tt | | 8.51 (sample 5) | not met |
 | lo_overlap, at vcm + Vth, corners and 20 samples | 0 | 0 | 0 | met |
 | lo_divides at 4.80, 4.967, 5.5 GHz | 1 | 1 | 0 at 5.5 GHz (ss_cold, ss_hot) | not met |
-| lo_power (mW) | at most 4, tt | 4.72 | | not met |
+| lo_power (mW) | at most 4, tt | 7.22 | | not met |
 
-The front end's gain from the EMF to outp - outn into the real mixer is 22.6 (tt) to 29.3 dB
-(ss_cold), against 19.3 dB into mixer_load, because the mixer is lighter than its stand-in where
-the LO pulses are weak.
+The front end's gain from the EMF to outp - outn into the real mixer is 22.1 dB at tt and 21.6
+(ss_hot) to 25.6 dB (ss_cold) over the corners, against 19.3 dB into mixer_load, because the mixer
+is lighter than its stand-in.
 
-We traded the mixer's input for no overlap between adjacent switches. A 13 um switch on 0.4 V of
-overdrive met the rsw rows 50 mV either side of vcm and brought mixer_zin to 733 ohm at tt and
-2027 ohm at ss_cold, but its lower threshold made the LO pulses overlap at tt, ss_hot and ff_cold.
-The switch stays at 20 um on 0.3 V of overdrive, where lo_overlap holds at every corner and sample,
-and the conductance-weighted duty (0.017 at ss_cold) sets mixer_zin and mixer_gain. Under ideal
-rectangular pulses the same mixer reads 578 ohm at ss_cold. The missed rows come from the LO path's
-pulses, which are formed at rail level after the CML divider and shrink most at the slow corners.
-Three LO cells were tried for each of lo_duty, lo_divides and lo_quadrature_mismatch, and their
-records are in `doc/attempts/`. All of these rows are listed in `signoff/pending`.
+We traded LO power for a mixer that converts alike at every corner. The first LO cell drew 4.72 mW,
+but its pulses stayed above vcm + Vth for only 11% of the period at ss_cold, where mixer_gain read
+-4.57 dB and mixer_zin 4228 ohm. The buffered pulse gates hold 21.5 to 23.9% at every corner, which
+meets mixer_gain everywhere and brings mixer_zin to 712 to 1189 ohm, at 7.22 mW for the LO path and
+15.05 mW for the receiver. mixer_zin still misses, because the pulses' edges leave each RF side
+open near every crossing. Under ideal rectangular pulses the same mixer reads 578 ohm at ss_cold.
+
+We also traded the rsw window for vcm's range. With the switch's source 50 mV off vcm, Rsw leaves
+70 to 130 ohm at ss_hot and ff_cold, because 50 mV is a sixth of the replica's 0.3 V overdrive. A
+15.8 um switch on 0.35 V of overdrive met both rsw rows on the schematic, but put vcm at 0.20 V at
+ss_cold, below the filter's 0.25 V, and the first LO cell's pulses overlapped at its lower
+threshold. The switch stays at 20 um on 0.3 V of overdrive.
+
+The records of every attempt on a missed row are in `doc/attempts/`, and all of these rows are
+listed in `signoff/pending`.
 
 The planted fault lo_order, which exchanges lo90 and lo270 on the mixer's instance line, is caught
 by the 60 ns `rotation` bench, where iq_rotation turns to -1.
