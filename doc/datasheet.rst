@@ -312,5 +312,5 @@ Each is listed in ``signoff/pending`` with its best figure, and its attempts are
   lo_duty (0.165 at ss_cold against 0.20, and 0.162 over 20 samples at tt), lo_power (7.22 mW
   against 4), lo_divides at 5.5 GHz at ss_cold and ss_hot, and lo_quadrature_mismatch (8.51 against
   3 degrees). These run the extracted mixer and switch drive with the LO path on the schematic.
-  Each has three or more recorded attempts in ``doc/attempts`` or ``doc/failures.rst``.
+  Each has three or more recorded attempts in ``doc/attempts``.
 - NF at ss_hot with the metal 30% high, a crossing outside CI, 5.83 dB against 5.5.
