@@ -1,66 +1,66 @@
 .. Written by python/snapbalun/datasheet.py from /work/ci-clone/build/signoff/snapbalun/spec/values.csv; not edited by hand.
 
-====================== ================= ========= ======================== ========= ====================================== ================
-Row                    Limit             Worst     Where                    Margin    Netlist                                Status
-====================== ================= ========= ======================== ========= ====================================== ================
-nf                     at most 5.5 dB    5.378     ss_hot                   0.122     extracted core                         met
-gain                   at least 11 dB    16.92     ss_hot                   5.92      extracted core                         met
-nf_vs_bare             at least 1 dB     0.1722    tt                       -0.828    schematic                              not met
-imbalance              at most 1 dB      0.1076    ss_hot                   0.892     extracted core                         met
-imbalance_mismatch     at most 1 dB      0.2079    tt sample 4              0.792     extracted core                         met
-s11                    at most -7 dB     -7.69     ff_cold                  0.69      extracted core                         met
-rollett_k              at least 1        8.657     ff_cold                  7.66      extracted core                         met
-delta                  at most 1         0.7902    ss_cold                  0.21      extracted core                         met
-power                  at most 10 mW     7.64      tt                       2.36      extracted core                         met
-function_typical       at least 11 dB    19.3      tt                       8.3       extracted core                         met
-function               at least 11 dB    17.06     ss_hot                   6.06      extracted core                         met
-wakeup                 at most 1000 ns   556.5     ss_cold                  444       extracted core                         met
-model_agreement        at most 0.5 dB    0.0166    ff_cold                  0.483     model and blocks of the extracted core met
-nf_typical             at most 4.5 dB    3.939     tt                       0.561     extracted core                         stretch, met
-phase_error            at most 5 deg     5.521     ff_cold                  -0.521    extracted core                         stretch, not met
-wakeup_peak            at most 1.5 x     1.377     ff_cold                  0.123     extracted core                         met
-model_split            at most 0.05 dB   0         tt                       0.05      model and blocks of the extracted core met
-model_nf               at most 5.5 dB    5.308     ss_hot                   0.192     model and blocks of the extracted core met
-rx_gain                at least 14 dB    21.1      ff_cold                  7.1       schematic                              met
-mixer_gain             at least -1.5 dB  -4.574    ss_cold                  -3.07     schematic                              not met
-iq_gain                at most 0.2 dB    0.001364  ss_cold                  0.199     schematic                              met
-iq_phase               at most 2 deg     0.01104   ss_hot                   1.99      schematic                              met
-lo_leak                at most -70 dBm   -123.6    ss_cold                  53.6      schematic                              met
-mixer_zin              363 to 675 ohm    4228      ss_cold                  -3.55e+03 schematic                              not met
-rx_power               at most 12 mW     12.55     tt                       -0.547    schematic                              not met
-iq_rotation            1 to 1            1         tt                       0         schematic                              met
-rsw                    70 to 130 ohm     85.36     ff_cold                  15.4      extracted core                         met
-rsw_above              70 to 130 ohm     137.4     ss_hot                   -7.44     extracted core                         not met
-rsw_below              70 to 130 ohm     66.97     ff_cold                  -3.03     extracted core                         not met
-lo_quadrature          at most 2 deg     0.142     ss_hot                   1.86      schematic                              met
-lo_quadrature_mismatch at most 3 deg     7.043     tt sample 5              -4.04     schematic                              not met
-lo_overlap             0 to 0            0         tt                       0         schematic                              met
-lo_overlap_mismatch    0 to 0            0         tt sample 1              0         schematic                              met
-lo_duty                at least 0.2      0.0167    ss_cold                  -0.183    schematic                              not met
-lo_duty_mismatch       at least 0.2      0.1497    tt sample 5              -0.0503   schematic                              not met
-lo_divides             1 to 1            0         ss_hot flo2=5500000000.0 -1        schematic                              not met
-lo_power               at most 4 mW      4.715     tt                       -0.715    schematic                              not met
-noise_known_answer     -0.02 to 0.02 dB  0         tt                       0.02      extracted core                         met
-xfmr_inductance        3.45 to 3.55 nH   3.495     tt                       0.0446    extracted core                         met
-xfmr_q                 7.92 to 8.08      8         tt                       0.08      extracted core                         met
-xfmr_coupling          0.82 to 0.84      0.8338    ss_hot                   0.00621   extracted core                         met
-xfmr_resonance         4.4 to 4.6 GHz    4.495     tt                       0.0946    extracted core                         met
-coil_q                 7.92 to 8.08      8         tt                       0.08      extracted core                         met
-coil_inductance        3.96 to 4.04 nH   3.996     tt                       0.0359    extracted core                         met
-aux_split              at most 0.05 dB   0.0002181 ff_cold                  0.0498    schematic                              met
-aux_boost              at least 2.5 dB   0.6967    ss_cold                  -1.8      schematic                              not met
-aux_noise              at most 1.5 dB    2.03      ss_hot                   -0.53     schematic                              not met
-aux_phase              at most 15 deg    72.5      ss_cold                  -57.5     schematic                              not met
-aux_headroom           at least 0.05 V   0.3637    ss_cold                  0.314     schematic                              met
-follower_headroom      at least 0.05 V   0.3381    ss_hot                   0.288     schematic                              met
-lna_gain               at least 19 dB    18.13     ss_hot                   -0.872    schematic                              not met
-bias_aux_current       0.291 to 0.309 mA 0.2939    ss_hot                   0.0029    schematic                              met
-bias_lna_current       2.6 to 2.95 mA    2.881     ff_cold                  0.0686    schematic                              met
-powerdown_current      at most 1 uA      0.04217   ss_hot                   0.958     schematic                              met
-bias_settle            at most 1000 ns   540.3     ss_cold                  460       schematic                              met
-loop_phase_margin      at least 45 deg   88.23     ff_cold                  43.2      schematic                              met
-loop_crossings         1 to 1            1         tt                       0         schematic                              met
-loop_dc_gain           at least 30 dB    40.01     ff_cold                  10        schematic                              met
-startup_aux_current    -2 to 2 %         -2.35e-05 ss_cold                  2         extracted core                         met
-startup_replica        -20 to 20 mV      4.897     ss_cold                  15.1      extracted core                         met
-====================== ================= ========= ======================== ========= ====================================== ================
+====================== ================= ========= ======================== ======= ====================================== ================
+Row                    Limit             Worst     Where                    Margin  Netlist                                Status
+====================== ================= ========= ======================== ======= ====================================== ================
+nf                     at most 5.5 dB    5.378     ss_hot                   0.122   extracted core                         met
+gain                   at least 11 dB    16.92     ss_hot                   5.92    extracted core                         met
+nf_vs_bare             at least 1 dB     0.1722    tt                       -0.828  schematic                              not met
+imbalance              at most 1 dB      0.1076    ss_hot                   0.892   extracted core                         met
+imbalance_mismatch     at most 1 dB      0.2079    tt sample 4              0.792   extracted core                         met
+s11                    at most -7 dB     -7.69     ff_cold                  0.69    extracted core                         met
+rollett_k              at least 1        8.657     ff_cold                  7.66    extracted core                         met
+delta                  at most 1         0.7902    ss_cold                  0.21    extracted core                         met
+power                  at most 10 mW     7.64      tt                       2.36    extracted core                         met
+function_typical       at least 11 dB    19.3      tt                       8.3     extracted core                         met
+function               at least 11 dB    17.06     ss_hot                   6.06    extracted core                         met
+wakeup                 at most 1000 ns   556.5     ss_cold                  444     extracted core                         met
+model_agreement        at most 0.5 dB    0.0166    ff_cold                  0.483   model and blocks of the extracted core met
+nf_typical             at most 4.5 dB    3.939     tt                       0.561   extracted core                         stretch, met
+phase_error            at most 5 deg     5.521     ff_cold                  -0.521  extracted core                         stretch, not met
+wakeup_peak            at most 1.5 x     1.377     ff_cold                  0.123   extracted core                         met
+model_split            at most 0.05 dB   0         tt                       0.05    model and blocks of the extracted core met
+model_nf               at most 5.5 dB    5.308     ss_hot                   0.192   model and blocks of the extracted core met
+rx_gain                at least 14 dB    20.4      ss_hot                   6.4     schematic                              met
+mixer_gain             at least -1.5 dB  -1.155    ss_hot                   0.345   schematic                              met
+iq_gain                at most 0.2 dB    0.0002585 ss_hot                   0.2     schematic                              met
+iq_phase               at most 2 deg     0.008756  ss_cold                  1.99    schematic                              met
+lo_leak                at most -70 dBm   -133.3    ss_cold                  63.3    schematic                              met
+mixer_zin              363 to 675 ohm    1189      ss_cold                  -514    schematic                              not met
+rx_power               at most 12 mW     15.05     tt                       -3.05   schematic                              not met
+iq_rotation            1 to 1            1         tt                       0       schematic                              met
+rsw                    70 to 130 ohm     85.36     ff_cold                  15.4    extracted core                         met
+rsw_above              70 to 130 ohm     137.4     ss_hot                   -7.44   extracted core                         not met
+rsw_below              70 to 130 ohm     66.97     ff_cold                  -3.03   extracted core                         not met
+lo_quadrature          at most 2 deg     0.1071    ss_hot                   1.89    schematic                              met
+lo_quadrature_mismatch at most 3 deg     8.506     tt sample 5              -5.51   schematic                              not met
+lo_overlap             0 to 0            0         tt                       0       schematic                              met
+lo_overlap_mismatch    0 to 0            0         tt sample 1              0       schematic                              met
+lo_duty                at least 0.2      0.1646    ss_cold                  -0.0354 schematic                              not met
+lo_duty_mismatch       at least 0.2      0.1622    tt sample 11             -0.0378 schematic                              not met
+lo_divides             1 to 1            0         ss_hot flo2=5500000000.0 -1      schematic                              not met
+lo_power               at most 4 mW      7.22      tt                       -3.22   schematic                              not met
+noise_known_answer     -0.02 to 0.02 dB  0         tt                       0.02    extracted core                         met
+xfmr_inductance        3.45 to 3.55 nH   3.495     tt                       0.0446  extracted core                         met
+xfmr_q                 7.92 to 8.08      8         tt                       0.08    extracted core                         met
+xfmr_coupling          0.82 to 0.84      0.8338    ss_hot                   0.00621 extracted core                         met
+xfmr_resonance         4.4 to 4.6 GHz    4.495     tt                       0.0946  extracted core                         met
+coil_q                 7.92 to 8.08      8         tt                       0.08    extracted core                         met
+coil_inductance        3.96 to 4.04 nH   3.996     tt                       0.0359  extracted core                         met
+aux_split              at most 0.05 dB   0.0002181 ff_cold                  0.0498  schematic                              met
+aux_boost              at least 2.5 dB   0.6967    ss_cold                  -1.8    schematic                              not met
+aux_noise              at most 1.5 dB    2.03      ss_hot                   -0.53   schematic                              not met
+aux_phase              at most 15 deg    72.5      ss_cold                  -57.5   schematic                              not met
+aux_headroom           at least 0.05 V   0.3637    ss_cold                  0.314   schematic                              met
+follower_headroom      at least 0.05 V   0.3381    ss_hot                   0.288   schematic                              met
+lna_gain               at least 19 dB    18.13     ss_hot                   -0.872  schematic                              not met
+bias_aux_current       0.291 to 0.309 mA 0.2939    ss_hot                   0.0029  schematic                              met
+bias_lna_current       2.6 to 2.95 mA    2.881     ff_cold                  0.0686  schematic                              met
+powerdown_current      at most 1 uA      0.04217   ss_hot                   0.958   schematic                              met
+bias_settle            at most 1000 ns   540.3     ss_cold                  460     schematic                              met
+loop_phase_margin      at least 45 deg   88.23     ff_cold                  43.2    schematic                              met
+loop_crossings         1 to 1            1         tt                       0       schematic                              met
+loop_dc_gain           at least 30 dB    40.01     ff_cold                  10      schematic                              met
+startup_aux_current    -2 to 2 %         -2.35e-05 ss_cold                  2       extracted core                         met
+startup_replica        -20 to 20 mV      4.897     ss_cold                  15.1    extracted core                         met
+====================== ================= ========= ======================== ======= ====================================== ================

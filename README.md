@@ -37,10 +37,7 @@ models outside the core (Q 8 at 2.4 GHz, as specified), attached at the top leve
 ## Results
 
 The figures below come from `signoff run signoff/snapbalun.toml` and `signoff run
-signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit 18a3689. The commits
-after it change documents and the rotation bench's filter stand-in, which now returns to vcm as
-the rx bench's does; that bench was rerun at four corners with `signoff sim` (iq_rotation 1 at
-each) and with the lo_order fault at tt (-1). The whole-circuit rows simulate the
+signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit d97c4dd. The whole-circuit rows simulate the
 extracted core, with its fingers regrouped into the schematic's instances, and the lumped transformer
 and coils, and the sign-off labels them so. The drop against the bare transformer and the block rows
 are taken on the schematic. Worst means worst over the four corners (tt, ss_hot, ss_cold, ff_cold)
@@ -197,16 +194,17 @@ runs in `make test`:
 
 | Part | Runs | CPU a run | Note |
 |---|---|---|---|
-| rx bench | 4 corners | 314 to 402 s | 1456 s for the four, slowest at ff_cold; 5 ps steps over 300 ns |
-| rotation bench | 4 corners | 65 to 82 s | 60 ns through the whole receiver |
-| lo_order fault | 4 corners of rotation | 59 to 72 s | iq_rotation reruns at every corner |
-| lo bench | 4 corners at 4.80, 4.88, 4.967 and 5.5 GHz, and 20 mismatch samples at tt | 20 to 25 s | 781 s for the 36 |
-| front-end and block benches, model bench | 1 to 24 a bench | tran about 94 s, the others less | tran's is wall time from its run files, since it prints no CPU time |
+| rx bench | 4 corners | 529 to 563 s | 2194 s for the four, slowest at ss_cold; 5 ps steps over 300 ns |
+| rotation bench | 4 corners | 108 to 119 s | 60 ns through the whole receiver |
+| lo_order fault | 4 corners of rotation | 103 to 121 s | iq_rotation reruns at every corner |
+| lo bench | 4 corners at 4.80, 4.88, 4.967 and 5.5 GHz, and 20 mismatch samples at tt | 28 to 45 s | 1215 s for the 36 |
+| front-end and block benches, model bench | 1 to 24 a bench | tran 112 to 133 s, the others less | tran's is wall time from its run files, since it prints no CPU time |
 | core, mixer, switch drive: extraction, drc, lvs, pex, rows | 1 each | under 1 minute each | the core's fault too |
 
-The `spec` group of `signoff/snapbalun.toml` took 438 s and its three faults 149 s on 8 cores, and
-the whole `.ci/run` in a fresh clone with an empty HOME took 11 min 28 s (60 CPU minutes), against
-the 25 minute target. The rx runs set the critical path, so a machine with fewer cores stretches the
+The `spec` group of `signoff/snapbalun.toml` took 593 s and its three faults 238 s on 8 cores, and
+the whole `.ci/run` in a fresh clone with an empty HOME took 16 min 10 s (89 CPU minutes), against
+the 25 minute target. The buffered pulse gates added about 40% to the rx and rotation benches' CPU
+time. The rx runs set the critical path, so a machine with fewer cores stretches the
 run roughly in proportion to the CPU time.
 
 ## Design notes
