@@ -226,7 +226,7 @@ conservative load.
 We made two trades on the receiver.
 
 - LO power for conversion at every corner. The first LO cell drew 4.72 mW, but its pulses reached
-  vcm + Vth for only 11% of the period at ss_cold, where the mixer converted at -4.57 dB and read
+  vcm + Vth for only 11 to 12% of the period at ss_cold, where the mixer converted at -4.57 dB and read
   4228 ohm. The buffered pulse gates draw 7.22 mW at tt, and the receiver 15.05 mW.
 - The rsw window for vcm's range. A switch on 0.35 V or more of replica overdrive holds Rsw within
   70 to 130 ohm with its source 50 mV either side of vcm, but puts vcm at 0.20 V or less at

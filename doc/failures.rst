@@ -903,7 +903,7 @@ Switch gates short of the threshold at the slow corners
 
 Cause: the first LO cell formed each pulse in a NAND of adjacent phases and passed it through an
 8u/12u driver, whose rising edge had to climb to 0.30 V under vdd. At ss_cold the pulse lost 65 ps
-there (14 ps at tt), stayed above vcm + Vth for 11% of the period, and mixer_gain read -4.57 dB
+there (14 ps at tt), stayed above vcm + Vth for 11 to 12% of the period, and mixer_gain read -4.57 dB
 (CI run of 2026-12-24, extracted mixer).
 
 Fix: two-inverter phase buffers, a NAND that starts the pulse in a 24 um driver PMOS, and an

@@ -11,5 +11,5 @@ The first LO cell (rail-level NAND and 8u/12u driver a phase) drew 4.74 mW at tt
 On the second variant at tt the converters drew 1.45 mA, the NANDs 0.56 mA, the drivers about
 0.85 mA, the latches 0.44 mA and the input buffer 0.31 mA, and about 0.5 mA of the converters'
 share is the pairs' static current. The first cell was kept at 4.74 mW (4.72 mW on the extracted
-mixer in CI), with pulses that reached vcm + Vth for only 11% of the period at ss_cold. The runs
+mixer in CI), with pulses that reached vcm + Vth for only 11 to 12% of the period at ss_cold. The runs
 are in ``doc/failures.rst``, section "LO path power".

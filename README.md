@@ -165,7 +165,7 @@ The front end's gain from the EMF to outp - outn into the real mixer is 22.1 dB 
 is lighter than its stand-in.
 
 We traded LO power for a mixer that converts alike at every corner. The first LO cell drew 4.72 mW,
-but its pulses stayed above vcm + Vth for only 11% of the period at ss_cold, where mixer_gain read
+but its pulses stayed above vcm + Vth for only 11 to 12% of the period at ss_cold, where mixer_gain read
 -4.57 dB and mixer_zin 4228 ohm. The buffered pulse gates hold 21.5 to 23.9% at every corner, which
 meets mixer_gain everywhere and brings mixer_zin to 712 to 1189 ohm, at 7.22 mW for the LO path and
 15.05 mW for the receiver. mixer_zin still misses, because the pulses' edges leave each RF side
