@@ -21,6 +21,10 @@ the converters' spread by a third but moved the ss phases 4 to 6% off 50% at 5.5
 
 With the adopted buffered pulse former (two more inverters a phase) the product bench reads 0.19 to
 8.51 degrees over 20 samples at tt (10 over 3; ``signoff sim``, 2026-12-24, run
-build/dev/lead/lo_pe8_mm), against 7.04 with the first cell. The pulse gates alone use most of the
+build/dev/lead/lo_pe8_mm), against 7.04 with the first cell. Two resizings of that cell were
+run over the same 20 samples (``signoff sim``, 2026-12-24): the phase buffers' first inverter at
+4u/8u instead of 2u/4u read 1.45 to 6.97 degrees (11 over 3, run build/dev/lead/lo_bufbig_mm),
+with lo_duty at tt down to 0.183, and converter pairs of 2 um instead of 1 um read 1.28 to 8.99
+degrees (13 over 3, run build/dev/lead/lo_pair2_mm). The pulse gates alone use most of the
 3 degree budget at 20 samples, so the row needs both the converters and the former resized for
 their Vth spread, at a cost in power that the path already exceeds.
