@@ -230,7 +230,8 @@ We made two trades on the receiver.
   4228 ohm. The buffered pulse gates draw 7.22 mW at tt, and the receiver 15.05 mW.
 - The rsw window for vcm's range. A switch on 0.35 V or more of replica overdrive holds Rsw within
   70 to 130 ohm with its source 50 mV either side of vcm, but puts vcm at 0.20 V or less at
-  ss_cold, below the filter's 0.25 V. We kept the 20 um switch on 0.3 V.
+  ss_cold, below the filter's 0.25 V (``swdrive`` bench on the schematics, ``signoff sim`` of
+  2026-12-24). We kept the 20 um switch on 0.3 V.
 
 Noise
 -----
