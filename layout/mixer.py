@@ -21,7 +21,8 @@ PITCH = 1.0              # channel tracks, 0.4 wide with 0.6 between
 TRACK = 0.4
 WIDE_TRACK = 1.0
 CAP_CLEAR = 2.6          # channel top to cap band, so a TopVia1 pad stays clear of the Metal5 plates
-JOG = 0.9                # between the LO lines' transposition columns
+JOG = 0.9                # between the gate lines' transposition columns
+GATE_TAIL = 1.0          # gate lines past their last lead, where the gate resistors join them
 
 
 def nm(value):
@@ -234,6 +235,9 @@ def channel(sheet, terminals, rows, base, wide=(), ports=()):
         elif way == "m5":
             sheet.rect("m5", x - 0.5, ty - 0.3, x + 0.5, y + 0.3)
             sheet.square("via4", x, ty, 0.19)
+        elif way == "riser":
+            sheet.rect("m5", x - 0.2, y - 0.2, x + 0.2, ty + 0.2)
+            sheet.square("via4", x, ty, 0.19)
         else:
             sheet.rect("tm1", x - 0.82, ty - 0.82, x + 0.82, y + 0.3)
             sheet.square("topvia1", x, ty, 0.42)
@@ -277,20 +281,24 @@ def nwell_around(sheet, boxes):
 # about the row's centre and the right half mirrors the left: M0p M1p M2p M3p | M3n M2n M1n M0n.
 # The p switches take xp, the n switches xn, and every baseband node has one switch in each half.
 
-SWITCH = ("nmos", 20, 0.13, 4)
+SWITCH = ("nmos", 11.6, 0.13, 4)
 COUPLING_SIDE = 44.7     # MIM sides (um) as in spice/mixer.spice
 BASEBAND_SIDE = 31.6
-SWITCHES = [("M0p", "xp lo0 bbip"), ("M1p", "xp lo90 bbqn"), ("M2p", "xp lo180 bbin"), ("M3p", "xp lo270 bbqp")]
-MIRRORED = {"M0p": ("M0n", "xn lo0 bbin"), "M1p": ("M1n", "xn lo90 bbqp"),
-            "M2p": ("M2n", "xn lo180 bbip"), "M3p": ("M3n", "xn lo270 bbqn")}
-# LO lines under the row, counted from the row down. The right half takes the reverse order,
+GATE_SIDE = 16.7
+GATE_RESISTOR = ("rppd", 0.5, 28)
+BIAS_RESISTOR = ("rppd", 1, 35.6)
+SWITCHES = [("M0p", "xp g0 bbip"), ("M1p", "xp g90 bbqn"), ("M2p", "xp g180 bbin"), ("M3p", "xp g270 bbqp")]
+MIRRORED = {"M0p": ("M0n", "xn g0 bbin"), "M1p": ("M1n", "xn g90 bbqp"),
+            "M2p": ("M2n", "xn g180 bbip"), "M3p": ("M3n", "xn g270 bbqn")}
+# Gate lines under the row, counted from the row down. The right half takes the reverse order,
 # so that each line's two gate leads cross three lines in all.
-LO_LEFT = ["lo0", "lo90", "lo180", "lo270"]
-MIXER_PORTS = ["rfp", "rfn", "lo0", "lo90", "lo180", "lo270", "bbip", "bbin", "bbqp", "bbqn", "vcm", "gnd"]
+GATE_LINES = ["g0", "g90", "g180", "g270"]
+LO_PORTS = ["lo0", "lo90", "lo180", "lo270"]
+MIXER_PORTS = ["rfp", "rfn", "lo0", "lo90", "lo180", "lo270", "bbip", "bbin", "bbqp", "bbqn", "vcm", "vb", "gnd"]
 
 
-def lo_lines(sheet, gates, centre, top):
-    """The four LO lines under the row with one transposition at the centre.
+def gate_lines(sheet, gates, centre, top, riser_x):
+    """The four gate lines under the row with one transposition at the centre.
 
     Each pair of lines that trade tracks (rows 0 and 3, rows 1 and 2) jogs in two adjacent
     columns, the first on Metal5 and the second on Metal2, so every line keeps its full length
@@ -300,13 +308,29 @@ def lo_lines(sheet, gates, centre, top):
     inner lines carried 1.5 fF more than the outer ones."""
     row_y = [top - 1.5 - TRACK / 2 - (2 * k + 1) * PITCH for k in range(4)]
     shield_y = [top - 1.5 - TRACK / 2 - 2 * k * PITCH for k in range(5)]
-    right_row = {net: 3 - k for k, net in enumerate(LO_LEFT)}
-    left_row = {net: k for k, net in enumerate(LO_LEFT)}
-    columns = {"lo0": (centre - 1.5 * JOG, "m5"), "lo270": (centre - 0.5 * JOG, "m2"),
-               "lo90": (centre + 0.5 * JOG, "m5"), "lo180": (centre + 1.5 * JOG, "m2")}
+    right_row = {net: 3 - k for k, net in enumerate(GATE_LINES)}
+    left_row = {net: k for k, net in enumerate(GATE_LINES)}
+    columns = {"g0": (centre - 1.5 * JOG, "m5"), "g270": (centre - 0.5 * JOG, "m2"),
+               "g90": (centre + 0.5 * JOG, "m5"), "g180": (centre + 1.5 * JOG, "m2")}
 
     xs = [x for _, x, _, _ in gates]
     low, high = min(xs) - 0.5, max(xs) + 0.5
+
+    # each line rises on Metal5 under its own coupling capacitor's top plate lead
+    risers = []
+    for net in GATE_LINES:
+        x = riser_x[net]
+        if x < centre:
+            y = row_y[left_row[net]]
+            sheet.square("via3", x, y, 0.19)
+            sheet.rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        else:
+            y = row_y[right_row[net]]
+        sheet.square("via4", x, y, 0.19)
+        risers.append((net, x, y, "riser"))
+    low = min([low] + [x - 0.5 for x in riser_x.values()]) - GATE_TAIL
+    high = max([high] + [x + 0.5 for x in riser_x.values()])
+    ends = [(net, low + 0.2, row_y[left_row[net]]) for net in GATE_LINES]
     for net, x, y, _ in gates:
         if x < centre:
             ty = row_y[left_row[net]]
@@ -321,12 +345,11 @@ def lo_lines(sheet, gates, centre, top):
             sheet.rect("m3", x - 0.15, ty - 0.25, x + 0.15, ty + 0.25)
             sheet.square("via3", x, ty, 0.19)
 
-    for net in LO_LEFT:
+    for net in GATE_LINES:
         x, metal = columns[net]
         y_left, y_right = row_y[left_row[net]], row_y[right_row[net]]
         sheet.rect("m3", low, y_left - TRACK / 2, x + 0.2, y_left + TRACK / 2)
         sheet.rect("m4", x - 0.2, y_right - TRACK / 2, high, y_right + TRACK / 2)
-        sheet.label("m3", net, low + 0.2, y_left)
         if metal == "m5":
             sheet.square("via3", x, y_left, 0.19)
             sheet.rect("m4", x - 0.2, y_left - 0.2, x + 0.2, y_left + 0.2)
@@ -356,7 +379,32 @@ def lo_lines(sheet, gates, centre, top):
             for y in shield_y:
                 sheet.square("via3", tx, y, 0.19)
             sheet.rect("m4", tx - 0.2, bottom, tx + 0.2, shield_y[0] + TRACK / 2)
-    return bottom - 1.5 - tap.height
+    return bottom - 1.5 - tap.height, risers, ends
+
+
+def gate_resistors(sheet, line_ends):
+    """A column of gate resistors left of the gate lines, each in line with its own and joined to
+    its end on Metal4 over the shield bus. Their other ends share a Metal3 strap, the vb port."""
+    kind, w, l = GATE_RESISTOR
+    right = min(x for _, x, _ in line_ends) - 3.0      # clear of the shield bus and its tap
+    strap = []
+    for net, x, y in line_ends:
+        resistor = Res(sheet, kind, w, l, [net, "vb"])
+        bottom = y - w / 2 + resistor.box.bottom / 1000
+        (_, gx, gy, _), (_, vx, vy, _) = resistor.draw(right - resistor.width, bottom)
+        sheet.rect("m3", gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2)
+        sheet.square("via3", gx, gy, 0.19)
+        sheet.rect("m4", gx - 0.2, gy - 0.2, x + 0.2, gy + 0.2)
+        if abs(gy - y) > 1e-6:
+            sheet.rect("m4", x - 0.2, min(gy, y) - 0.2, x + 0.2, max(gy, y) + 0.2)
+        sheet.square("via3", x, y, 0.19)
+        strap.append((vx, vy))
+    xs = {round(vx, 3) for vx, _ in strap}
+    if len(xs) != 1:
+        raise SystemExit("the gate resistors' vb ends are not aligned")
+    vx = strap[0][0]
+    sheet.rect("m3", vx - 0.2, min(vy for _, vy in strap) - 0.2, vx + 0.2, max(vy for _, vy in strap) + 0.2)
+    sheet.label("m3", "vb", vx, strap[0][1])
 
 
 def draw_mixer(path):
@@ -370,12 +418,13 @@ def draw_mixer(path):
     right = [(switch(MIRRORED[name][1]), True, GAP) for name, _ in reversed(SWITCHES)]
     dummy = [(switch("gnd gnd gnd", gate_way="up"), False, GAP)]
     dummy_right = [(switch("gnd gnd gnd", gate_way="up"), True, GAP)]
-    bias = [(Res(sheet, "rhigh", 1, 29, ["bbip", "vcm"]), False, GAP),
-            (Res(sheet, "rhigh", 1, 29, ["bbqp", "vcm"]), False, GAP)]
-    bias_right = [(Res(sheet, "rhigh", 1, 29, ["bbqn", "vcm"]), True, GAP),
-                  (Res(sheet, "rhigh", 1, 29, ["bbin", "vcm"]), True, GAP)]
+    kind, w, l = BIAS_RESISTOR
+    bias = [(Res(sheet, kind, w, l, ["bbip", "vcm"]), False, GAP),
+            (Res(sheet, kind, w, l, ["bbqp", "vcm"]), False, GAP)]
+    bias_right = [(Res(sheet, kind, w, l, ["bbqn", "vcm"]), True, GAP),
+                  (Res(sheet, kind, w, l, ["bbin", "vcm"]), True, GAP)]
 
-    # The centre tap sits between the halves, over the LO lines' transposition.
+    # The centre tap sits between the halves, over the gate lines' transposition.
     centre_tap = Tap(sheet, "ptap1", "gnd")
     half_gap = 2.0 * JOG + 0.6
     row = (bias + [(Tap(sheet, "ptap1", "gnd"), False, GAP)] + dummy + left[:-1]
@@ -387,17 +436,17 @@ def draw_mixer(path):
     terminals, boxes, _ = draw_row(sheet, row, -width / 2, 0.0)
     centre = 0.0
 
-    gates = [t for t in terminals if t[3] == "gate"]
-    lo_bottom = lo_lines(sheet, gates, centre, 0.0)
-
-    # caps above the channel: Cip Cqp Cmp | Cmn Cqn Cin
+    # caps above the channel: Cip Cqp Cmp Cg0 Cg90 | Cg180 Cg270 Cmn Cqn Cin
     caps_left = [Cap(sheet, BASEBAND_SIDE, ["bbip", "gnd"]), Cap(sheet, BASEBAND_SIDE, ["bbqp", "gnd"]),
-                 Cap(sheet, COUPLING_SIDE, ["rfp", "xp"])]
-    caps_right = [Cap(sheet, COUPLING_SIDE, ["rfn", "xn"]), Cap(sheet, BASEBAND_SIDE, ["bbqn", "gnd"]),
+                 Cap(sheet, COUPLING_SIDE, ["rfp", "xp"]),
+                 Cap(sheet, GATE_SIDE, ["g0", "lo0"]), Cap(sheet, GATE_SIDE, ["g90", "lo90"])]
+    caps_right = [Cap(sheet, GATE_SIDE, ["g180", "lo180"]), Cap(sheet, GATE_SIDE, ["g270", "lo270"]),
+                  Cap(sheet, COUPLING_SIDE, ["rfn", "xn"]), Cap(sheet, BASEBAND_SIDE, ["bbqn", "gnd"]),
                   Cap(sheet, BASEBAND_SIDE, ["bbin", "gnd"])]
     row_top = max(b[4] for b in boxes)
-    # vcm, which is quiet, keeps the RF lines off the baseband, and gnd keeps I off Q
-    rows = [("xp", "xn"), "vcm", "bbip", "bbin", "gnd", "bbqp", "bbqn", ("rfp", "rfn")]
+    # the LO ports and gates lowest, vcm, which is quiet, between the RF lines and the baseband,
+    # and gnd between I and Q
+    rows = LO_PORTS + GATE_LINES + [("xp", "xn"), "vcm", "bbip", "bbin", "gnd", "bbqp", "bbqn", ("rfp", "rfn")]
     channel_height = sum(WIDE_TRACK if r == "gnd" else TRACK for r in rows) + (PITCH - TRACK) * len(rows)
     cap_y = row_top + 1.5 + channel_height + CAP_CLEAR
     cap_row = [(c, False, CAP_GAP) for c in caps_left] + [(c, True, CAP_GAP) for c in caps_right]
@@ -405,9 +454,14 @@ def draw_mixer(path):
     cap_width = row_width(cap_row)
     cap_terminals, cap_boxes, _ = draw_row(sheet, cap_row, centre - cap_width / 2, cap_y)
 
-    _, tracks, ends = channel(sheet, terminals + cap_terminals, rows, row_top + 1.5, wide=("gnd",),
+    gates = [t for t in terminals if t[3] == "gate"]
+    lids = {net: x for net, x, _, way in cap_terminals if net in GATE_LINES and way == "tm1"}
+    _, risers, line_ends = gate_lines(sheet, gates, centre, 0.0, lids)
+    gate_resistors(sheet, line_ends)
+
+    _, tracks, ends = channel(sheet, terminals + cap_terminals + risers, rows, row_top + 1.5, wide=("gnd",),
                               ports=MIXER_PORTS)
-    missing = [net for net in MIXER_PORTS if net not in tracks and net not in LO_LEFT]
+    missing = [net for net in MIXER_PORTS if net not in tracks and net != "vb"]
     if missing:
         raise SystemExit(f"mixer ports with no track: {' '.join(missing)}")
     sheet.write(path)
@@ -416,29 +470,38 @@ def draw_mixer(path):
 
 
 # SWITCH DRIVE
-# The replica switch has one finger, because 50 uA in a finger of the switch's 5 um would
-# leave it about 0.1 V of overdrive; the rsw rows measure the offset that remains.
+# The mirrors and the replica sit in one NMOS group, the supply switch and the PMOS mirror in
+# one NWell with a tie beside each device, and the three rppd resistors lie at the right end
+# of the row.
 
-SWDRIVE_PORTS = ["isw", "pd", "vcm", "vdd", "gnd"]
+SWDRIVE_PORTS = ["isw", "pd", "vcm", "vb", "vdd", "gnd"]
+SWDRIVE_NMOS = [(20, 1, 10, "isw isw gnd"), (2, 1, 1, "pref isw gnd"), (1.2, 1, 1, "vb isw gnd"),
+                (2, 1, 2, "share share gnd"), (1, 1, 1, "vb share gnd"), (2.9, 0.13, 1, "top top vcm"),
+                (1, 0.13, 1, "vcm pd gnd"), (1, 0.13, 1, "vb pd gnd")]
+SWDRIVE_PMOS = [(20, 0.13, 4, "supply pd vdd"), (8, 1, 2, "pref pref supply"), (32, 1, 8, "vcm pref supply"),
+                (56, 1, 14, "top pref supply")]
+SWDRIVE_RES = [(1, 23, "vcm gnd"), (0.5, 92.4, "supply share"), (0.5, 77.6, "top vb")]
 
 
 def draw_swdrive(path):
     sheet = Sheet("swdrive")
-    nmos = [Mos(sheet, "nmos", 20, 1, 4, "isw isw gnd".split()), Mos(sheet, "nmos", 20, 1, 4, "vcm isw gnd".split()),
-            Mos(sheet, "nmos", 0.9, 0.13, 1, "xrep vdd vcm".split()), Mos(sheet, "nmos", 1, 0.13, 1, "vcm pd gnd".split())]
-    pmos = [Mos(sheet, "pmos", 4, 0.13, 1, "xrep pd vdd".split())]
+    nmos = [Mos(sheet, "nmos", w, l, ng, nets.split()) for w, l, ng, nets in SWDRIVE_NMOS]
+    pmos = [Mos(sheet, "pmos", w, l, ng, nets.split()) for w, l, ng, nets in SWDRIVE_PMOS]
+    resistors = [Res(sheet, "rppd", w, l, nets.split()) for w, l, nets in SWDRIVE_RES]
     row = ([(Tap(sheet, "ptap1", "gnd"), False, GAP)] + [(m, False, GAP) for m in nmos]
            + [(Tap(sheet, "ptap1", "gnd"), False, 2.0)]
-           + [(Tap(sheet, "ntap1", "vdd"), False, GAP)] + [(m, False, GAP) for m in pmos]
-           + [(Tap(sheet, "ntap1", "vdd"), False, 0.0)])
+           + [(Tap(sheet, "ntap1", "vdd"), False, GAP)]
+           + [pair for m in pmos for pair in ((m, False, GAP), (Tap(sheet, "ntap1", "vdd"), False, GAP))]
+           + [(r, False, GAP) for r in resistors] + [(Tap(sheet, "ptap1", "gnd"), False, 0.0)])
     terminals, boxes, _ = draw_row(sheet, row, 0.0, 0.0)
     nwell_around(sheet, [b for b in boxes if b[0] in pmos or isinstance(b[0], Tap) and b[0].kind == "ntap1"])
 
     row_top = max(b[4] for b in boxes)
-    rows = ["isw", "xrep", "pd", "vcm", "vdd", "gnd"]
+    rows = ["isw", "pref", "share", "top", "supply", "pd", "vb", "vcm", "vdd", "gnd"]
     channel_height = sum(WIDE_TRACK if r in ("vdd", "gnd") else TRACK for r in rows) + (PITCH - TRACK) * len(rows)
-    cap = Cap(sheet, 57.7, ["vcm", "gnd"])
-    cap_terminals = cap.draw(0.0, row_top + 1.5 + channel_height + CAP_CLEAR)
+    cap_y = row_top + 1.5 + channel_height + CAP_CLEAR
+    caps = [(Cap(sheet, 57.7, ["vcm", "gnd"]), False, CAP_GAP), (Cap(sheet, 36.5, ["vb", "gnd"]), False, 0.0)]
+    cap_terminals, _, _ = draw_row(sheet, caps, 0.0, cap_y)
     channel(sheet, terminals + cap_terminals, rows, row_top + 1.5, wide=("vdd", "gnd"), ports=SWDRIVE_PORTS)
     sheet.write(path)
     return sheet, sheet.top.dbbox()

@@ -38,8 +38,13 @@ Vpd pd 0 0
 * high, and the level shifters' latches to match, so lo0 is the first pulse after the I edge.
 * The other start state flips the signs of I and Q together.
 .ic v(xrx.xlo.ia)={vdd} v(xrx.xlo.ib)={vdd - 0.5} v(xrx.xlo.qbp)={vdd} v(xrx.xlo.qbn)={vdd - 0.5}
-.ic v(xrx.xlo.xlevel0.mp)={vdd} v(xrx.xlo.xlevel0.mn)=0 v(xrx.xlo.xlevel0.bp)=0 v(xrx.xlo.xlevel0.bn)={vdd}
-.ic v(xrx.xlo.xlevel90.mp)={vdd} v(xrx.xlo.xlevel90.mn)=0 v(xrx.xlo.xlevel90.bp)=0 v(xrx.xlo.xlevel90.bn)={vdd}
+.ic v(xrx.xlo.xlevel0.mp)={vdd} v(xrx.xlo.xlevel0.mn)=0 v(xrx.xlo.xlevel0.dp)=0 v(xrx.xlo.xlevel0.dn)={vdd}
+.ic v(xrx.xlo.xlevel0.rp)=0 v(xrx.xlo.xlevel0.rn)={vdd} v(xrx.xlo.xlevel0.sp)={vdd} v(xrx.xlo.xlevel0.sn)=0
+.ic v(xrx.xlo.xlevel0.ap)=0 v(xrx.xlo.xlevel0.an)={vdd}
+.ic v(xrx.xlo.xlevel90.mp)={vdd} v(xrx.xlo.xlevel90.mn)=0 v(xrx.xlo.xlevel90.dp)=0 v(xrx.xlo.xlevel90.dn)={vdd}
+.ic v(xrx.xlo.xlevel90.rp)=0 v(xrx.xlo.xlevel90.rn)={vdd} v(xrx.xlo.xlevel90.sp)={vdd} v(xrx.xlo.xlevel90.sn)=0
+.ic v(xrx.xlo.xlevel90.ap)=0 v(xrx.xlo.xlevel90.an)={vdd}
+.ic v(xrx.xlo.p0)={vdd} v(xrx.xlo.p180)=0 v(xrx.xlo.p90)={vdd} v(xrx.xlo.p270)=0
 .ic v(xrx.xlo.c0)={vdd} v(xrx.xlo.c180)=0 v(xrx.xlo.c90)={vdd} v(xrx.xlo.c270)=0
 
 * Gear damps the LNA's output tank, so this run uses the trapezoidal rule as tb/tran.spice does.

@@ -1,21 +1,22 @@
-swdrive alone: vcm and the replica's current with 50 uA into isw
+swdrive alone: vcm, vb and the cell's supply current with 50 uA into isw
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 
 * ISW LEG
 * 50 uA as the bias cell's leg gives it at tt
-Iisw vsense isw 50u
-Vsense vdd vsense 0
+Iisw vdd isw 50u
 
-Vrep vdd vrep 0
-Xswdrive isw pd vcm vrep 0 swdrive
+Vsupply vdd vcell 0
+Xswdrive isw pd vcm vb vcell 0 swdrive
 
 .control
-save vcm vsense#branch vrep#branch
+save vcm vb vsupply#branch
 op
 let vcm_v = v(vcm)
-let mirror_ratio = vrep#branch / vsense#branch
+let vb_v = v(vb)
+let supply_ua = vsupply#branch * 1e6
 echo "vcm_v = $&vcm_v"
-echo "mirror_ratio = $&mirror_ratio"
+echo "vb_v = $&vb_v"
+echo "supply_ua = $&supply_ua"
 .endc
 .end

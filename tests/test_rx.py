@@ -46,6 +46,7 @@ def test_known_answer():
     assert result["iq_phase"] == pytest.approx(0.0, abs=0.01)
     assert result["lo_leak"] == pytest.approx(-70.0, abs=0.01)
     assert result["mixer_zin"] == pytest.approx(519.0, rel=1e-3)
+    assert result["mixer_cin_ff"] == pytest.approx(28.0, rel=1e-3)
     assert result["rx_power"] == pytest.approx(10.0, rel=1e-4)
     assert result["mixer_gain"] == pytest.approx(-6.0206, abs=1e-3)
     assert result["frontend_gain"] == pytest.approx(26.0206, abs=1e-3)
@@ -101,6 +102,17 @@ def test_zin_tracks_a_factor_of_two():
     assert run(time, columns(time, resistance=1038.0))["mixer_zin"] == pytest.approx(1038.0, rel=1e-3)
 
 
+def test_shunt_capacitance_tracks_a_factor_of_two_and_its_sign():
+    time = grid()
+    assert run(time, columns(time, capacitance=56e-15))["mixer_cin_ff"] == pytest.approx(56.0, rel=1e-3)
+    assert run(time, columns(time, capacitance=-28e-15))["mixer_cin_ff"] == pytest.approx(-28.0, rel=1e-3)
+
+
+def test_capacitance_leaves_the_resistance_alone():
+    time = grid()
+    assert run(time, columns(time, capacitance=94e-15))["mixer_zin"] == pytest.approx(519.0, rel=1e-3)
+
+
 def test_leak_rejects_the_tone_next_to_it():
     time = grid()
     assert run(time, columns(time, leak=1e-5))["lo_leak"] == pytest.approx(-90.0, abs=0.05)
@@ -144,7 +156,7 @@ def test_command_prints_every_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(printed) == {"rx_gain", "mixer_gain", "frontend_gain", "iq_gain", "iq_phase", "lo_leak",
-                            "mixer_zin", "rx_power"}
+                            "mixer_zin", "mixer_cin_ff", "rx_power"}
     assert float(printed["rx_gain"]) == pytest.approx(20.0, abs=0.01)
 
 

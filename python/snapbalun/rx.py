@@ -67,6 +67,7 @@ def figures(time, columns, lo, tone, emf, start, stop):
     # per side: V(outp) - V(outn) against the difference of the two Cm currents
     impedance = rf_v / phasor(time, columns["rf_i"], tone, start, stop)
     conductance = (1 / impedance).real
+    susceptance = (1 / impedance).imag
     if conductance <= 0:
         raise ValueError(f"the mixer input has no positive conductance ({impedance:.4g} ohm)")
 
@@ -78,6 +79,7 @@ def figures(time, columns, lo, tone, emf, start, stop):
         "iq_phase": abs(phase),
         "lo_leak": leak_dbm,
         "mixer_zin": 1 / conductance,
+        "mixer_cin_ff": susceptance / (2 * np.pi * tone) * 1e15,
         "rx_power": mean(time, columns["supply"], start, stop) * 1e3,
     }
 
