@@ -2,7 +2,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST := env PYTHONPATH=python python3 -m pytest -q
 
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/snapbalun.toml)
-EXTRACTED := build/extracted/core_grouped.spice build/extracted/mixer_named.spice build/extracted/swdrive_named.spice
+EXTRACTED := build/extracted/core_grouped.spice build/extracted/mixer_named.spice build/extracted/swdrive_named.spice \
+             build/extracted/lo_grouped.spice
 
 # PYTHON ENVIRONMENT
 # The distribution's python3 refuses pip installs (PEP 668), so the packages go into a virtual
@@ -27,6 +28,13 @@ build/extracted/core_grouped.spice: build/core.gds layout/regroup.py $(wildcard 
 
 build/mixer.gds build/swdrive.gds &: layout/mixer.py
 	$(or $(PYTHON_EXE),python3) layout/mixer.py build/mixer.gds build/swdrive.gds
+
+build/lo.gds: layout/lo.py layout/mixer.py spice/lo.spice
+	$(or $(PYTHON_EXE),python3) layout/lo.py $@
+
+build/extracted/lo_grouped.spice: build/lo.gds layout/lo.py layout/regroup.py spice/lo.spice
+	signoff extract signoff/lo.toml lo -D extracted_netlist=
+	$(or $(PYTHON_EXE),python3) layout/lo.py --group build/extracted/lo.spice $@
 
 # The switches' fingers are regrouped and the passives named as in the schematic, for the
 # benches' probes.

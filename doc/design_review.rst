@@ -423,3 +423,105 @@ and the LO path on the schematic.
      - serious
      - The lock names ``doc/attempts/nf_vs_bare_1.rst`` to ``_3.rst``, and the project copies it.
      - ``signoff lock``; row nf_vs_bare
+
+Review of the repaired receiver
+-------------------------------
+
+The repaired receiver's CI run was taken apart (the LO gates against vcm + Vth at every corner,
+frequency and sample, and the rx records reduced again), and the revised plan, the second
+architecture of the switch drive, was read with the netlists and the kit by hand calculation. W1,
+W2 and W11 come from the runs and the attempt records, W3 to W10 from the reading. The last column
+names the bench and row that now cover each case; the figures are in the README's receiver table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - vcm + Vth sat 0.30 V under vdd, so each pulse conducted only in the top of its swing,
+       where the driver's PMOS is in triode. The weighted duty was 0.165 at ss_cold and the
+       mixer's input 712 to 1189 ohm against 363 to 675.
+     - serious
+     - Each line drives its two gates through a 0.42 pF MIM, and 14.5 kohm of rppd returns the
+       gates to vb from a replica, so that the threshold sits near the crossing of adjacent
+       gates and the gates swing about 0.5 V above it. lo_duty and mixer_zin still miss, so both
+       stay listed with their records.
+     - ``lo`` bench (lo_duty, lo_overlap), ``rx`` bench (mixer_zin)
+   * - W2
+     - At 5.5 GHz at the ss corners all four gates stayed high and the eight switches shorted I
+       to Q.
+     - serious
+     - The coupling blocks a stalled level. The divider was found to free-run near half the LO
+       once its clock stops, so a clock-loss detector holds both converters at rest without a
+       clock, and every gate returns to vb within 18 ns.
+     - ``lostop`` bench, row lo_stopped
+   * - W3
+     - A driver tapered at a fan-out of 3 into the resized line would lose about half of its
+       weighted duty to its edges.
+     - serious
+     - The pulse former is one NAND and one driver (28 um NMOS, 32 um PMOS) sized by its edge
+       into the line, and only the phase buffers behind it are tapered. The falling edge is the
+       faster one, so adjacent gates cross under the threshold.
+     - ``lo`` bench (lo_duty, lo_overlap and their samples)
+   * - W4
+     - The node count gives about 5.3 mW for the LO path with that driver, over the 4 mW row.
+     - serious
+     - The order of trades is kept. lo_power and rx_power give way first and are listed with
+       their records; the phase buffers and NANDs take most of the power.
+     - ``lo`` bench (lo_power), ``rx`` bench (rx_power)
+   * - W5
+     - Quadrature over 20 samples left out the latches' own spread.
+     - serious
+     - The converters were rebuilt with restoring inverters and stronger stages, which steepen
+       the edges that time the phases. One sample of 20 still misses 3 degrees, and the row is
+       listed as second to give way.
+     - ``lo`` bench, row lo_quadrature_mismatch
+   * - W6
+     - The rsw rows held the gate at vdd, a level that no longer occurs.
+     - serious
+     - The ``swdrive`` bench measures the coupling ratio on a second mixer and forces the gates
+       under test at vb plus three quarters of the gate swing. rsw holds at every corner. The 50
+       mV window misses at ss_hot and ff_cold; a regulated driver supply was not taken.
+     - ``swdrive`` bench (rsw, rsw_above, rsw_below)
+   * - W7
+     - rx_band on the 5 MHz record would add about 57 CPU minutes to CI.
+     - serious
+     - The ``band`` bench runs the rotation bench's short record with the LO at 2.40 and
+       2.4835 GHz, each record a whole number of LO periods and the tone one record frequency
+       above the LO, about 80 s of CPU a run at ss_cold.
+     - ``band`` bench, row rx_band
+   * - W8
+     - From the benches' start state three gates began a quarter swing high and overlapped for
+       several time constants; at wake-up the gate-source voltage could peak above its settled
+       level.
+     - minor
+     - The coupling time constant is 6.5 ns at tt. The short benches start the gates near their
+       settled charge with .ic, and a separate bench runs 125 ns from the fall of pd with the
+       coupling capacitors discharged and holds the highest gate-source voltage to 1.32 V.
+     - ``switch_wakeup`` bench, row switch_vgs
+   * - W9
+     - A fixed drop for vb leaves the crossing 27 mV above the threshold at 1.32 V, and the
+       converters' duty error moves it further.
+     - minor
+     - vb is the replica's level less a current proportional to vdd through rppd and a constant
+       copy of isw. Its error from the crossing spreads 35 mV over the corners, on the safe side,
+       and leaves a gap of 5 to 11 ps at the threshold.
+     - ``swdrive`` bench (vb_v), ``lo`` bench (lo_overlap)
+   * - W10
+     - The 94 fF at the mixer's input belonged to the 20 um switches.
+     - minor
+     - The rx bench prints the input capacitance a side (mixer_cin_ff). The band edges stay
+       within 0.2 dB of the centre on the schematic, so the load coils were not retuned.
+     - ``rx`` bench (mixer_cin_ff), ``band`` bench
+   * - W11
+     - The mixer's input is set by the weighted duty first and the baseband node second.
+     - serious
+     - The node was lowered from 5.0 to 3.5 kohm (9.3 kohm bias resistors of rppd beside the
+       filter's 5.62 kohm), where Rp D^2 reads 24 to 25 ohm. With the delivered duty mixer_zin
+       still misses at tt and the ss corners and stays listed.
+     - ``rx`` bench (mixer_zin, mixer_gain)

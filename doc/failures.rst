@@ -1044,3 +1044,68 @@ Mismatch samples read part of that motion.
 
 Fix: not found; 10 kohm feedback did not lower the spread (rms 3.42 against 3.28 degrees, 4
 samples).
+
+Divider free-runs when the 2xLO stops
+-------------------------------------
+
+Cause: with the 2xLO held at a constant level, the input buffer's and clock pairs' coupling
+capacitors discharge within a few ns and both clock pairs sit at the same bias. Both latches are
+then half transparent, and the two latches with their inversion form a ring oscillator near half
+the LO (2.09 to 2.49 GHz), so the AC-coupled gates kept pulsing above vcm + Vth and lo_stopped read 0
+at every corner (``lostop`` bench, 2026-12-24, schematic). A stronger hold side in both latches
+lowered the free-running frequency but stopped division at ss_cold before it stopped the ring at
+ff_cold (``doc/attempts/lo_stopped_2.rst``).
+
+Fix: a clock-loss detector in the lo cell. Two small NMOS at the clock pairs' bias rectify the
+2xLO drive against a PMOS current 1.5 times their idle current, and without a clock their drain
+rises and holds both converters at rest, so every line sits low and every gate returns to vb. The
+gates are under the threshold 7.6 to 18 ns after the stop, with 358 to 388 mV of margin at the
+record's end (``lostop`` bench, schematic, every corner).
+
+LO lines too long to the gate capacitors
+----------------------------------------
+
+Cause: with the gate coupling capacitors and resistors drawn at the far end of the mixer cell, the
+gate tracks ran about 200 um and mixer_lo_load read 60.5 fF on the extraction against 50.
+
+Fix: the capacitors moved to the centre of the capacitor row, each gate rises on Metal5 under its
+own capacitor's lead, and the resistors stand in a column beside the gate lines (46.6 fF worst,
+``signoff run signoff/mixer.toml``). A first riser crossed lo90's bottom-plate lead and shorted
+every gate to lo90 in lvs, which is why each riser sits under its own lead.
+
+Gate time constant across the rhigh corners
+-------------------------------------------
+
+Cause: rhigh spreads from 1020 to 1700 ohm/sq over its corners and falls 2300 ppm/K, so a coupling
+time constant held to 5 to 9 ns could not be met with rhigh gate resistors.
+
+Fix: the gate resistors are 14.5 kohm of rppd, 6.5 ns at tt and about 5.2 to 8 ns over the corners.
+
+Switch drive bench at ss_cold
+-----------------------------
+
+Cause: with the whole front end in the deck, the operating points with the switch gates forced
+stopped with 'timestep too small' at ss_cold. With the 9.3 kohm bias resistors the 50 mV offsets
+also loaded vcm, and rsw_above read 123 ohm at tt; the threshold read with every gate off came out
+12 to 15 mV low because xp floated.
+
+Fix: the bench places the bias cell alone for isw, returns the mixer's vcm port and the filter's
+stand-in to the offset node, and reads the threshold with the switches on.
+
+vb against temperature
+----------------------
+
+Cause: a replica in weak inversion and an NMOS diode as the current offset spread vb's error from
+the crossing over 60 mV with temperature, and the PMOS feed ran out of headroom at ss_cold.
+
+Fix: the replica runs near threshold on 35 uA, a second NMOS diode near its zero-temperature point
+sets the vdd share, a constant copy of isw through rppd sets the offset, and vcm was lowered to
+about 0.32 V. The residual spread is 35 mV (``swdrive`` bench, schematic and extracted).
+
+Stale start conditions in the benches
+-------------------------------------
+
+Cause: ngspice voids a run with '.ic syntax error' when an .ic line names a node that a cell no
+longer has, and the band and rx decks broke when the LO cell's converter nodes were renamed.
+
+Fix: every deck that starts the divider takes the same .ic lines as ``tb/lo.spice``.

@@ -480,7 +480,7 @@ SWDRIVE_NMOS = [(20, 1, 10, "isw isw gnd"), (2, 1, 1, "pref isw gnd"), (1.2, 1, 
                 (1, 0.13, 1, "vcm pd gnd"), (1, 0.13, 1, "vb pd gnd")]
 SWDRIVE_PMOS = [(20, 0.13, 4, "supply pd vdd"), (8, 1, 2, "pref pref supply"), (32, 1, 8, "vcm pref supply"),
                 (56, 1, 14, "top pref supply")]
-SWDRIVE_RES = [(1, 23, "vcm gnd"), (0.5, 92.4, "supply share"), (0.5, 77.6, "top vb")]
+SWDRIVE_RES = [(1, 23, "vcm gnd"), (0.5, 92.4, "supply share"), (0.5, 80.4, "top vb")]
 
 
 def draw_swdrive(path):

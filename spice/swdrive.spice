@@ -34,7 +34,7 @@ XRshare supply share gnd rppd w=0.5u l=92.4u                   ; 47.6 kohm, 15 u
 XMshare share share gnd gnd sg13_lv_nmos w=2u l=1u ng=2
 XMdrop vb share gnd gnd sg13_lv_nmos w=1u l=1u ng=1
 XMconst vb isw gnd gnd sg13_lv_nmos w=1.2u l=1u ng=1           ; 3 uA
-XRdrop top vb gnd rppd w=0.5u l=77.6u                          ; 40 kohm
+XRdrop top vb gnd rppd w=0.5u l=80.4u                          ; 41.5 kohm, leaves the crossing 10 mV under the threshold in the worst of 20 samples
 XCvb vb gnd cap_cmim w=36.5u l=36.5u                           ; 2 pF
 
 * POWER-DOWN CLAMPS

@@ -51,6 +51,9 @@ XCbbqn bbqn 0 cap_cmim w=18.3u l=18.3u
 .ic v(xlo.xlevel90.ap)=0 v(xlo.xlevel90.an)={vdd}
 .ic v(xlo.p0)={vdd} v(xlo.p180)=0 v(xlo.p90)={vdd} v(xlo.p270)=0
 .ic v(xlo.c0)={vdd} v(xlo.c180)=0 v(xlo.c90)={vdd} v(xlo.c270)=0
+* The clock-loss detector starts as if the clock were present, else the operating point at
+* ss_cold fails with the converters held at rest against their start.
+.ic v(xlo.xdetect.sense)=0
 
 * GATE START
 * lo90 starts high and the other lines low. Each gate starts where its coupling capacitor holds

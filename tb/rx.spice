@@ -46,6 +46,9 @@ Vpd pd 0 0
 .ic v(xrx.xlo.xlevel90.ap)=0 v(xrx.xlo.xlevel90.an)={vdd}
 .ic v(xrx.xlo.p0)={vdd} v(xrx.xlo.p180)=0 v(xrx.xlo.p90)={vdd} v(xrx.xlo.p270)=0
 .ic v(xrx.xlo.c0)={vdd} v(xrx.xlo.c180)=0 v(xrx.xlo.c90)={vdd} v(xrx.xlo.c270)=0
+* The clock-loss detector starts as if the clock were present, else the operating point at
+* ss_cold fails with the converters held at rest against their start.
+.ic v(xrx.xlo.xdetect.sense)=0
 
 * Gear damps the LNA's output tank, so this run uses the trapezoidal rule as tb/tran.spice does.
 .option method=trap

@@ -5,45 +5,50 @@ from snapbalun import lo, wrdata
 
 PERIOD = 1 / 2.44e9
 THRESHOLD = 0.9
+BOTTOM = 0.3
+TOP = 1.5
 EDGE = 20e-12
-SUPPLY = 1.2
 
-# Each pulse rises over EDGE, holds the supply for PERIOD / 4 - 2 EDGE and falls over EDGE. The
-# drive above the threshold is a quarter of the swing, so each edge adds EDGE / 8 at full drive.
-IDEAL_DUTY = (PERIOD / 4 - 2 * EDGE + 2 * EDGE / 8) / PERIOD
+# Each gate rises over EDGE from BOTTOM to TOP, holds and falls over EDGE, so it sits between
+# BOTTOM and TOP as a coupled gate does. The threshold is at the middle of the swing, where a
+# gate is above it for the pulse's width less EDGE / 2 at full drive.
+WIDTH = PERIOD / 4 - EDGE
+IDEAL_DUTY = (WIDTH - EDGE / 2) / PERIOD
 
 
-def pulse_train(time, start, width):
-    """Trapezoidal 1.2 V pulses once a period, rising at start."""
+def pulse_train(time, start, width, top=TOP):
+    """Trapezoidal gate pulses from BOTTOM to top once a period, rising at start."""
     phase = np.mod(time - start, PERIOD)
     rise = np.clip(phase / EDGE, 0, 1)
     fall = np.clip((width + EDGE - phase) / EDGE, 0, 1)
-    return 1.2 * np.minimum(rise, fall)
+    return BOTTOM + (top - BOTTOM) * np.minimum(rise, fall)
 
 
-def record(shifts=(0, 0, 0, 0), width=PERIOD / 4 - EDGE, order=(0, 1, 2, 3), periods=24,
-           narrowing=(0, 0, 0, 0)):
+def record(shifts=(0, 0, 0, 0), width=WIDTH, order=(0, 1, 2, 3), periods=24,
+           narrowing=(0, 0, 0, 0), tops=(TOP, TOP, TOP, TOP)):
     time = np.arange(0, periods * PERIOD, 0.25e-12)
-    phases = [pulse_train(time, 50e-12 + slot * PERIOD / 4 + shifts[slot], width - narrowing[slot])
-              for slot in range(4)]
-    return time, [phases[index] for index in order]
+    gates = [pulse_train(time, 50e-12 + slot * PERIOD / 4 + shifts[slot], width - narrowing[slot], tops[slot])
+             for slot in range(4)]
+    return time, [gates[index] for index in order]
 
 
-def write(path, time, phases, period=PERIOD, supply=SUPPLY):
+def write(path, time, gates, period=PERIOD, threshold=THRESHOLD):
     columns = []
-    fixed = [np.full_like(time, THRESHOLD), np.full_like(time, period), np.full_like(time, supply)]
-    for values in list(phases) + fixed:
+    for values in list(gates) + [np.full_like(time, threshold), np.full_like(time, period)]:
         columns += [time, values]
     np.savetxt(path, np.column_stack(columns))
 
 
-def figures(tmp_path, monkeypatch, capsys, *args, **kwargs):
-    time, phases = record(*args, **kwargs)
-    write(tmp_path / "lo.dat", time, phases)
+def run(tmp_path, monkeypatch, capsys, time, gates, **kwargs):
+    write(tmp_path / "lo.dat", time, gates, **kwargs)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert lo.main(["lo.dat"]) == 0
     lines = capsys.readouterr().out.strip().split("\n")
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def figures(tmp_path, monkeypatch, capsys, *args, **kwargs):
+    return run(tmp_path, monkeypatch, capsys, *record(*args, **kwargs))
 
 
 def test_ideal_four_phases_divide_without_error(tmp_path, monkeypatch, capsys):
@@ -66,48 +71,70 @@ def test_worst_phase_in_both_orders(tmp_path, monkeypatch, capsys, shifts):
 
 def test_pulse_width_is_read_at_the_threshold(tmp_path, monkeypatch, capsys):
     result = figures(tmp_path, monkeypatch, capsys)
-    expected = (PERIOD / 4 - EDGE + (1 - 2 * THRESHOLD / 1.2) * EDGE) / PERIOD * 100
-    assert result["lo_width_min_pct"] == pytest.approx(expected, abs=0.05)
+    assert result["lo_width_min_pct"] == pytest.approx(WIDTH / PERIOD * 100, abs=0.05)
 
 
 def test_weighted_duty_of_trapezoids(tmp_path, monkeypatch, capsys):
     result = figures(tmp_path, monkeypatch, capsys)
     assert result["lo_duty"] == pytest.approx(IDEAL_DUTY, abs=2e-4)
-    assert 0.16 < result["lo_duty"] < 0.17
+    assert 0.17 < result["lo_duty"] < 0.18
 
 
-def test_weighted_duty_is_referred_to_the_supply_column(tmp_path, monkeypatch, capsys):
-    time, phases = record()
-    write(tmp_path / "lo.dat", time, phases, supply=1.5)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    lo.main(["lo.dat"])
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(lines["lo_duty"]) == pytest.approx(IDEAL_DUTY * 0.3 / 0.6, abs=2e-4)
+def test_weighted_duty_is_referred_to_the_gate_top(tmp_path, monkeypatch, capsys):
+    # With the top at 2.1 V the threshold sits a third of the way up each edge, so each pulse
+    # counts its width less EDGE / 3. Against a fixed level the figure would move with the swing.
+    result = figures(tmp_path, monkeypatch, capsys, tops=(2.1, 2.1, 2.1, 2.1))
+    assert result["lo_duty"] == pytest.approx((WIDTH - EDGE / 3) / PERIOD, abs=2e-4)
+    assert result["lo_gate_top_v"] == pytest.approx(2.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("tops", [(TOP, 2.1, TOP, TOP), (2.1, TOP, TOP, TOP)])
+def test_each_gate_is_referred_to_its_own_top(tmp_path, monkeypatch, capsys, tops):
+    result = figures(tmp_path, monkeypatch, capsys, tops=tops)
+    assert result["lo_duty"] == pytest.approx(IDEAL_DUTY, abs=2e-4)
+    assert result["lo_gate_top_v"] == pytest.approx(TOP, abs=1e-6)
+
+
+def test_settled_top_ignores_a_spike(tmp_path, monkeypatch, capsys):
+    time, gates = record()
+    spike = np.argmin(np.abs(time - (time[-1] - 5.5 * PERIOD)))
+    gates[0][spike] = 3.0
+    result = run(tmp_path, monkeypatch, capsys, time, gates)
+    assert result["lo_gate_top_v"] == pytest.approx(TOP, abs=1e-6)
+
+
+def test_settled_top_is_read_over_the_judged_periods(tmp_path, monkeypatch, capsys):
+    # A gate that is still settling reads the top of its last 20 periods, not of the start.
+    time, gates = record(periods=30)
+    early = time < 8 * PERIOD
+    gates = [np.where(early, gate + 0.4, gate) for gate in gates]
+    result = run(tmp_path, monkeypatch, capsys, time, gates)
+    assert result["lo_gate_top_v"] == pytest.approx(TOP, abs=1e-6)
 
 
 @pytest.mark.parametrize("narrowing", [(0, 4e-12, 2e-12, 0), (0, 2e-12, 4e-12, 0)])
-def test_weighted_duty_takes_the_narrowest_phase_in_both_orders(tmp_path, monkeypatch, capsys, narrowing):
+def test_weighted_duty_takes_the_narrowest_gate_in_both_orders(tmp_path, monkeypatch, capsys, narrowing):
     result = figures(tmp_path, monkeypatch, capsys, narrowing=narrowing)
     assert result["lo_duty"] == pytest.approx(IDEAL_DUTY - 4e-12 / PERIOD, abs=2e-4)
 
 
-def test_supply_at_the_threshold_fails(tmp_path, monkeypatch):
-    time, phases = record()
-    write(tmp_path / "lo.dat", time, phases, supply=THRESHOLD)
+def test_gates_under_the_threshold_conduct_nothing_and_do_not_divide(tmp_path, monkeypatch, capsys):
+    time, gates = record(tops=(0.85, 0.85, 0.85, 0.85))
+    write(tmp_path / "lo.dat", time, gates)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        lo.main(["lo.dat"])
+    assert lo.main(["lo.dat"]) == 0
+    lines = capsys.readouterr().out.strip().split("\n")
+    assert lines[0] == "lo_duty = 0.0000"
+    assert lines[-1] == "lo_divides = 0"
 
 
-def test_missing_supply_column_fails(tmp_path, monkeypatch):
-    time, phases = record()
-    columns = []
-    for values in list(phases) + [np.full_like(time, THRESHOLD), np.full_like(time, PERIOD)]:
-        columns += [time, values]
-    np.savetxt(tmp_path / "lo.dat", np.column_stack(columns))
+def test_stalled_gates_at_the_bias_do_not_divide(tmp_path, monkeypatch, capsys):
+    time, _ = record()
+    gates = [np.full_like(time, BOTTOM) for _ in range(4)]
+    write(tmp_path / "lo.dat", time, gates)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(wrdata.ReadError):
-        lo.main(["lo.dat"])
+    assert lo.main(["lo.dat"]) == 0
+    assert capsys.readouterr().out.strip().split("\n")[-1] == "lo_divides = 0"
 
 
 def test_exchanged_quadrature_phases_do_not_divide(tmp_path, monkeypatch, capsys):
@@ -122,34 +149,26 @@ def test_wide_pulses_overlap_once_a_period_and_pair(tmp_path, monkeypatch, capsy
     assert 4 * 19 <= result["lo_overlap"] <= 4 * 20
 
 
-def test_pulses_below_threshold_do_not_divide(tmp_path, monkeypatch, capsys):
-    time, phases = record()
-    write(tmp_path / "lo.dat", time, [0.7 * phase for phase in phases])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert lo.main(["lo.dat"]) == 0
-    assert capsys.readouterr().out.strip().split("\n") == ["lo_duty = 0.0000", "lo_divides = 0"]
-
-
 def test_doubled_period_does_not_divide(tmp_path, monkeypatch, capsys):
-    time, phases = record(periods=48)
-    write(tmp_path / "lo.dat", time, phases, period=2 * PERIOD)
+    time, gates = record(periods=48)
+    write(tmp_path / "lo.dat", time, gates, period=2 * PERIOD)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     lo.main(["lo.dat"])
     assert capsys.readouterr().out.strip().split("\n")[-1] == "lo_divides = 0"
 
 
 def test_short_record_fails(tmp_path, monkeypatch):
-    time, phases = record(periods=10)
-    write(tmp_path / "lo.dat", time, phases)
+    time, gates = record(periods=10)
+    write(tmp_path / "lo.dat", time, gates)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         lo.main(["lo.dat"])
 
 
 def test_missing_column_fails(tmp_path, monkeypatch):
-    time, phases = record()
+    time, gates = record()
     columns = []
-    for values in phases:
+    for values in list(gates) + [np.full_like(time, THRESHOLD)]:
         columns += [time, values]
     np.savetxt(tmp_path / "lo.dat", np.column_stack(columns))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -158,8 +177,8 @@ def test_missing_column_fails(tmp_path, monkeypatch):
 
 
 def test_garbled_line_fails(tmp_path, monkeypatch):
-    time, phases = record()
-    write(tmp_path / "lo.dat", time, phases)
+    time, gates = record()
+    write(tmp_path / "lo.dat", time, gates)
     with open(tmp_path / "lo.dat", "a") as handle:
         handle.write("1e-9 0.5 garbled\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -174,10 +193,10 @@ def test_missing_file_fails(tmp_path, monkeypatch):
 
 
 def test_varying_period_column_fails(tmp_path, monkeypatch):
-    time, phases = record()
+    time, gates = record()
     columns = []
     varying = np.linspace(PERIOD, 2 * PERIOD, len(time))
-    for values in list(phases) + [np.full_like(time, THRESHOLD), varying, np.full_like(time, SUPPLY)]:
+    for values in list(gates) + [np.full_like(time, THRESHOLD), varying]:
         columns += [time, values]
     np.savetxt(tmp_path / "lo.dat", np.column_stack(columns))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

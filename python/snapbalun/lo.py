@@ -4,7 +4,7 @@ import numpy as np
 
 from snapbalun import wrdata
 
-PHASES = ("lo0", "lo90", "lo180", "lo270")
+PHASES = ("g0", "g90", "g180", "g270")
 
 
 def crossings(time, signal, level):
@@ -40,7 +40,7 @@ def window(time, columns, periods, period):
 
 
 def divides(all_pulses, periods, period):
-    """True when every phase pulses once a period, in the order lo0, lo90, lo180, lo270."""
+    """True when every gate pulses once a period, in the order g0, g90, g180, g270."""
     for pairs in all_pulses:
         if len(pairs) < periods - 1 or len(pairs) > periods:
             return False
@@ -56,7 +56,7 @@ def divides(all_pulses, periods, period):
 
 
 def quadrature_error(all_pulses, period):
-    """Worst deviation in degrees of each pulse's centre from lo0's plus k T/4."""
+    """Worst deviation in degrees of each pulse's centre from g0's plus k T/4."""
     centres = [pairs.mean(axis=1) for pairs in all_pulses]
     worst = None
     for reference in centres[0]:
@@ -74,17 +74,31 @@ def quadrature_error(all_pulses, period):
     return worst
 
 
-def weighted_duty(time, signal, threshold, supply):
-    """Drive above threshold over the record, against the full drive (supply - threshold) held throughout."""
-    if not supply > threshold:
-        raise ValueError(f"the supply {supply:g} V is not above the threshold {threshold:g} V")
+def settled_top(time, signal, periods, period):
+    """Median of the per-period maxima over the last periods of the record."""
+    start = time[-1] - periods * period
+    maxima = []
+    for index in range(periods):
+        inside = (time >= start + index * period) & (time <= start + (index + 1) * period)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"period {index} of the judged record holds fewer than two points")
+        maxima.append(signal[inside].max())
+    return float(np.median(maxima))
+
+
+def weighted_duty(time, signal, threshold, top):
+    """Drive above threshold over the record, against the drive at the gate's settled top held throughout.
+
+    A gate whose top stays at or under the threshold never conducts, so its duty is 0."""
+    if not top > threshold:
+        return 0.0
     drive = np.clip(signal - threshold, 0, None)
     area = np.sum((drive[1:] + drive[:-1]) / 2 * np.diff(time))
-    return area / ((supply - threshold) * (time[-1] - time[0]))
+    return area / ((top - threshold) * (time[-1] - time[0]))
 
 
 def overlaps(time, columns, threshold):
-    """Number of separate intervals in which two adjacent phases are both above threshold."""
+    """Number of separate intervals in which two adjacent gates are both above threshold."""
     count = 0
     for index, name in enumerate(PHASES):
         after = PHASES[(index + 1) % len(PHASES)]
@@ -95,21 +109,22 @@ def overlaps(time, columns, threshold):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("data", help="wrdata file of lo0 lo90 lo180 lo270, threshold, period and supply")
+    parser.add_argument("data", help="wrdata file of the switch gates g0 g90 g180 g270, threshold and period")
     parser.add_argument("--periods", type=int, default=20, help="LO periods judged at the record's end")
     args = parser.parse_args(argv)
 
-    names = list(PHASES) + ["threshold", "period", "supply"]
+    names = list(PHASES) + ["threshold", "period"]
     time, columns = wrdata.read(wrdata.run_file(args.data), names, complex_values=False)
     period = float(np.median(columns["period"]))
     threshold = float(np.median(columns["threshold"]))
     if not period > 0 or np.ptp(columns["period"]) > 1e-6 * period:
         raise ValueError("the period column must be one positive value")
+    tops = {name: settled_top(time, columns[name], args.periods, period) for name in PHASES}
     time, columns = window(time, columns, args.periods, period)
-    supply = float(np.median(columns["supply"]))
 
-    duty = min(weighted_duty(time, columns[name], threshold, supply) for name in PHASES)
+    duty = min(weighted_duty(time, columns[name], threshold, tops[name]) for name in PHASES)
     print(f"lo_duty = {duty:.4f}")
+    print(f"lo_gate_top_v = {min(tops.values()):.4f}")
 
     all_pulses = [pulses(time, columns[name], threshold) for name in PHASES]
     if not divides(all_pulses, args.periods, period):
