@@ -104,6 +104,7 @@ datasheet: $(EXTRACTED) python-deps model-deps
 	env PYTHONPATH=python python3 -m snapbalun.datasheet build/signoff/snapbalun --out doc --tables
 	$(or $(PYTHON_EXE),python3) layout/plot.py
 	$(or $(PYTHON_EXE),python3) layout/plot.py build/mixer_cells.gds doc/mixer.png
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/lo.gds doc/lo.png
 
 .PHONY: crossings
 crossings: python-deps

@@ -68,9 +68,9 @@ from that run's ``spec/values.csv`` by ``make datasheet``. Band rows are the wor
 GHz. The whole-circuit benches (ac, noise, sp, tran, wakeup, startup) simulate the extracted core with
 its transformer and coils. The model rows compare the SystemVerilog model, with its parameters from
 blocks of the extracted core, with the whole circuit. Block rows and the drop against the bare
-transformer are on the schematic cells. The receiver's rows (rx, lo, swdrive benches) run the mixer,
-the switch drive and the LO path as schematics, which the sign-off labels schematic, with the
-extracted core where the bench places the front end. The margin is the distance to the limit, negative where the
+transformer are on the schematic cells. The receiver's rows (rx, rotation, band, lo, lostop, switch_wakeup and
+swdrive benches) run the extracted mixer and switch drive and the LO path's schematic, which the
+sign-off labels schematic, with the extracted core where the bench places the front end. The margin is the distance to the limit, negative where the
 row is not met.
 
 .. include:: results.rst
@@ -212,26 +212,17 @@ about 140 ohm and cost about 10 dB of gain.
 - The mixer's switches must have an on-resistance of 100 ohm or more, and at most 150 fF per side.
 - ``tb/mixer_load.spice`` holds the derivation and ``python/snapbalun/mixer.py`` the formulas.
 
-The receiver's own mixer (``spice/mixer.spice``, drawn) has 20 um switches at 85 to 103 ohm over the
-corners with vcm from the switch drive (``swdrive`` bench, extracted). The LO path's buffered pulse
-gates keep each switch gate above vcm + Vth for 21.5 to 23.9% of the period at every corner, and the
-conductance-weighted duty of the gates (the integral of max(0, Vg - vcm - Vth) over
-(vdd - vcm - Vth) T) is 0.192 at tt and 0.165 at ss_cold against the 0.20 that a 25% mixer needs
-(``lo`` bench). The mixer converts at -1.03 to -1.16 dB from the RF differential voltage to I at
-every corner, and its parallel input resistance reads 898 ohm at tt and up to 1189 ohm at ss_cold
-(``rx`` bench), above the stand-in's 519 ohm. The front end's gain into the real mixer is 22.1 dB at
-tt and 21.6 to 25.6 dB over the corners. The front end's rows keep the stand-in, which stays the
-conservative load.
-
-We made two trades on the receiver.
-
-- LO power for conversion at every corner. The first LO cell drew 4.72 mW, but its pulses reached
-  vcm + Vth for only 11 to 12% of the period at ss_cold, where the mixer converted at -4.57 dB and read
-  4228 ohm. The buffered pulse gates draw 7.22 mW at tt, and the receiver 15.05 mW.
-- The rsw window for vcm's range. A switch on 0.35 V or more of replica overdrive holds Rsw within
-  70 to 130 ohm with its source 50 mV either side of vcm, but puts vcm at 0.20 V or less at
-  ss_cold, below the filter's 0.25 V (``swdrive`` bench on the schematics, ``signoff sim`` of
-  2026-12-24). We kept the 20 um switch on 0.3 V.
+The receiver's own mixer (``spice/mixer.spice``, drawn) couples each LO line to its two switch
+gates through a 0.42 pF MIM and returns the gates to vb through 14.5 kohm, so the gates swing
+about 0.5 V above the switch's threshold vcm + Vth, with that threshold near the level where
+adjacent gates cross. The 11.6 um switches read 78 to 126 ohm at the gate's settled top over the
+corners, and vcm is fixed at 0.30 to 0.33 V (``swdrive`` bench, extracted). The conductance-weighted
+duty of the gates, the integral of max(0, Vg - vcm - Vth) over (Vg,top - vcm - Vth) T, is 0.16 to
+0.19 against the 0.20 that a 25% mixer needs (``lo`` bench, LO path on the schematic), and the
+mixer's parallel input resistance follows it, 632 ohm at ff_cold to 1143 ohm at ss_hot (``rx``
+bench), above the stand-in's 519 ohm. The mixer converts at -1.0 to -1.3 dB from the RF
+differential voltage to I. The front end's rows keep the stand-in, which stays the conservative
+load. The README's receiver section gives every receiver row, its run and the trades made.
 
 Noise
 -----
@@ -308,10 +299,12 @@ Each is listed in ``signoff/pending`` with its best figure, and its attempts are
 - lna_gain, 18.13 dB at ss_hot against 19 from the balun's output impedance. The current that would
   reach it costs about 1 dB of S11 at ff_cold, past the s11 limit on the extracted core.
 - Phase error, a stretch row, 5.52 degrees at ff_cold against 5.
-- The receiver's mixer_zin (1189 ohm at ss_cold against 363 to 675), rsw 50 mV above and below vcm
-  (137 and 67 ohm against 70 to 130), rx_power (15.05 mW at tt against 12), and the LO path's
-  lo_duty (0.165 at ss_cold against 0.20, and 0.162 over 20 samples at tt), lo_power (7.22 mW
-  against 4), lo_divides at 5.5 GHz at ss_cold and ss_hot, and lo_quadrature_mismatch (8.51 against
-  3 degrees). These run the extracted mixer and switch drive with the LO path on the schematic.
-  Each has three or more recorded attempts in ``doc/attempts``.
+- The receiver's mixer_zin (1143 ohm at ss_hot against 363 to 675), rsw 50 mV above and below vcm
+  (149 and 69 ohm against 70 to 130), rx_power (20.5 mW at tt against 12), and the LO path's
+  lo_duty (0.160 at ss_hot against 0.20, and 0.153 over 20 samples at tt), lo_power (12.7 mW
+  against 4) and lo_quadrature_mismatch (4.91 against 3 degrees). These run the extracted mixer and
+  switch drive with the LO path on the schematic. Each has three or more recorded attempts in
+  ``doc/attempts``.
+- The drawn LO path's own row, lo_block_division, which reads no value at tt and the ss corners on
+  its extraction, and with it the receiver's benches on that extraction.
 - NF at ss_hot with the metal 30% high, a crossing outside CI, 5.83 dB against 5.5.

@@ -516,7 +516,7 @@ names the bench and row that now cover each case; the figures are in the README'
      - The 94 fF at the mixer's input belonged to the 20 um switches.
      - minor
      - The rx bench prints the input capacitance a side (mixer_cin_ff). The band edges stay
-       within 0.2 dB of the centre on the schematic, so the load coils were not retuned.
+       within 0.4 dB of the centre, so the load coils were not retuned.
      - ``rx`` bench (mixer_cin_ff), ``band`` bench
    * - W11
      - The mixer's input is set by the weighted duty first and the baseband node second.

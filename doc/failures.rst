@@ -1109,3 +1109,76 @@ Cause: ngspice voids a run with '.ic syntax error' when an .ic line names a node
 longer has, and the band and rx decks broke when the LO cell's converter nodes were renamed.
 
 Fix: every deck that starts the divider takes the same .ic lines as ``tb/lo.spice``.
+
+Restoring inverter fed straight from the mirror
+-----------------------------------------------
+
+Cause: in the rebuilt converter the inverter held at its own threshold by rhigh was first fed
+from the mirror output, and at 5.5 GHz at ss_cold it swung only 0.27 to 0.85 V, because its bias
+point sits near the devices' threshold at 1.08 V and -40 C (``lo`` bench, schematic).
+
+Fix: a DC inverter (1u/4u) drives the coupling capacitor ahead of the restoring inverter.
+
+Converters driving the NANDs directly
+-------------------------------------
+
+Cause: with the four NANDs as their load, the converters' phases fell to 29 to 44% at 5.5 GHz at
+ss_cold and no pulse formed (``lo`` bench, schematic).
+
+Fix: two-stage phase buffers between each converter output and its NANDs.
+
+Pulse width spread over the corners
+-----------------------------------
+
+Cause: every change of the NAND or the driver moved the pulse width 1.5 to 2.2 times more at the
+ss corners than at tt, and with the wire estimates in place the pulses at 5.5 GHz at ss_hot fell to
+6 to 9% of the period (``lo`` bench, schematic).
+
+Fix: stronger converter output stages and a stronger phase buffer, with the NAND PMOS centring all
+corners together near 23%.
+
+Clock-loss detector against the operating point
+-----------------------------------------------
+
+Cause: with the detector in the lo cell, the rx, rotation and band benches at ss_cold stopped with
+'Transient op failed, timestep too small'. At the operating point no clock runs, so the detector
+holds the converters at rest against the .ic lines that start them.
+
+Fix: the benches start the detector's sense node low, as with the clock present.
+
+Overlap in one mismatch sample
+------------------------------
+
+Cause: after the detector was added, the mismatch draws of the lo bench changed, and in one of 20
+samples at tt g270 and g0 were both above the threshold for 2 ps, 2.1 mV over it (``signoff sim``
+of the lo bench, schematic).
+
+Fix: Rdrop from 40 to 41.5 kohm, which lowers vb by about 10 mV. No sample overlaps in the CI run.
+
+Drawn LO path stops dividing
+----------------------------
+
+Cause: the extraction of the drawn lo cell carries 14 to 18 fF on the latch outputs, 11 to 15 fF on
+bufp and bufn, about 20 fF on ckp and ckn and 19 to 21 fF on the converters' inner nets, against
+the 1 to 5 fF the schematic was sized with. The clock at the latches swings 0.29 V against 0.62 V,
+the latch outputs 0.34 V against 0.81 V, and nothing past the divider switches at tt and the ss
+corners (``doc/attempts/lo_divides_5.rst``).
+
+Fix: not yet. Twice the input buffer's current, three times the latches', converter stages two to
+four times wider and a 150 fF coupling capacitor made the extraction divide on the cell's own bench
+at every corner, but it lost quadrature, duty and division at 5.5 GHz at the ss corners on the lo
+bench (``doc/attempts/lo_divides_6.rst`` to ``_9.rst``), so the receiver's benches still place
+the schematic. Along the way, doubled keepers latched the converters at ss_cold, and the cell's
+own bench had to measure after a 20 ns settle, since the converters' coupled nodes settle in 13 to
+16 ns there.
+
+LO layout faults
+----------------
+
+Cause: with the input buffer at the left end the clock ran 170 um; drain and gate leads running
+beside the source lead added several fF a device; Metal1 area on 0.3 um drains, NWell spacing
+between neighbouring wells and TopMetal1 spacing between two MIM rows failed drc.
+
+Fix: the buffer sits over the latches with the clock nets in the channel's top rows, the leads
+move outward, the short drains are lengthened, same-net wells are joined and the MIM rows are
+3.3 um apart.

@@ -21,25 +21,28 @@ phase_error            at most 5 deg     5.521     ff_cold                  -0.5
 wakeup_peak            at most 1.5 x     1.377     ff_cold                  0.123   extracted core                         met
 model_split            at most 0.05 dB   0         tt                       0.05    model and blocks of the extracted core met
 model_nf               at most 5.5 dB    5.308     ss_hot                   0.192   model and blocks of the extracted core met
-rx_gain                at least 14 dB    20.4      ss_hot                   6.4     schematic                              met
-mixer_gain             at least -1.5 dB  -1.155    ss_hot                   0.345   schematic                              met
-iq_gain                at most 0.2 dB    0.0002585 ss_hot                   0.2     schematic                              met
-iq_phase               at most 2 deg     0.008756  ss_cold                  1.99    schematic                              met
-lo_leak                at most -70 dBm   -133.3    ss_cold                  63.3    schematic                              met
-mixer_zin              363 to 675 ohm    1189      ss_cold                  -514    schematic                              not met
-rx_power               at most 12 mW     15.05     tt                       -3.05   schematic                              not met
+rx_gain                at least 14 dB    19.82     ss_hot                   5.82    schematic                              met
+mixer_gain             at least -1.5 dB  -1.308    ss_hot                   0.192   schematic                              met
+iq_gain                at most 0.2 dB    0.007335  ff_cold                  0.193   schematic                              met
+iq_phase               at most 2 deg     0.1124    ss_hot                   1.89    schematic                              met
+lo_leak                at most -70 dBm   -83.52    ss_hot                   13.5    schematic                              met
+mixer_zin              363 to 675 ohm    1143      ss_hot                   -468    schematic                              not met
+rx_power               at most 12 mW     20.53     tt                       -8.53   schematic                              not met
 iq_rotation            1 to 1            1         tt                       0       schematic                              met
-rsw                    70 to 130 ohm     85.36     ff_cold                  15.4    extracted core                         met
-rsw_above              70 to 130 ohm     137.4     ss_hot                   -7.44   extracted core                         not met
-rsw_below              70 to 130 ohm     66.97     ff_cold                  -3.03   extracted core                         not met
-lo_quadrature          at most 2 deg     0.1071    ss_hot                   1.89    schematic                              met
-lo_quadrature_mismatch at most 3 deg     8.506     tt sample 5              -5.51   schematic                              not met
+rx_band                at least 14 dB    19.03     ss_hot flo2=4967000000.0 5.03    schematic                              met
+lo_stopped             1 to 1            1         tt                       0       schematic                              met
+switch_vgs             at most 1.32 V    1.21      ff_cold                  0.11    schematic                              met
+rsw                    70 to 130 ohm     125.5     ss_hot                   4.46    schematic                              met
+rsw_above              70 to 130 ohm     149.2     ss_hot                   -19.2   schematic                              not met
+rsw_below              70 to 130 ohm     69.11     ff_cold                  -0.889  schematic                              not met
+lo_quadrature          at most 2 deg     0.1634    ss_hot                   1.84    schematic                              met
+lo_quadrature_mismatch at most 3 deg     4.911     tt sample 2              -1.91   schematic                              not met
 lo_overlap             0 to 0            0         tt                       0       schematic                              met
 lo_overlap_mismatch    0 to 0            0         tt sample 1              0       schematic                              met
-lo_duty                at least 0.2      0.1646    ss_cold                  -0.0354 schematic                              not met
-lo_duty_mismatch       at least 0.2      0.1622    tt sample 11             -0.0378 schematic                              not met
-lo_divides             1 to 1            0         ss_hot flo2=5500000000.0 -1      schematic                              not met
-lo_power               at most 4 mW      7.22      tt                       -3.22   schematic                              not met
+lo_duty                at least 0.2      0.1595    ss_hot                   -0.0405 schematic                              not met
+lo_duty_mismatch       at least 0.2      0.1534    tt sample 8              -0.0466 schematic                              not met
+lo_divides             1 to 1            1         tt flo2=4800000000.0     0       schematic                              met
+lo_power               at most 4 mW      12.66     tt                       -8.66   schematic                              not met
 noise_known_answer     -0.02 to 0.02 dB  0         tt                       0.02    extracted core                         met
 xfmr_inductance        3.45 to 3.55 nH   3.495     tt                       0.0446  extracted core                         met
 xfmr_q                 7.92 to 8.08      8         tt                       0.08    extracted core                         met

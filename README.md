@@ -37,7 +37,7 @@ models outside the core (Q 8 at 2.4 GHz, as specified), attached at the top leve
 ## Results
 
 The figures below come from `signoff run signoff/snapbalun.toml` and `signoff run
-signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit d97c4dd. The whole-circuit rows simulate the
+signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit 6a60cbc (the front end's figures are unchanged from the run before). The whole-circuit rows simulate the
 extracted core, with its fingers regrouped into the schematic's instances, and the lumped transformer
 and coils, and the sign-off labels them so. The drop against the bare transformer and the block rows
 are taken on the schematic. Worst means worst over the four corners (tt, ss_hot, ss_cold, ff_cold)
@@ -90,92 +90,126 @@ The front end was designed into the RF input of a 4-phase, 25% duty-cycle passiv
 stand-in `tb/mixer_load.spice`, because .ac, .noise and .sp need a linear load.
 
 ```
- rfin --> snapbalun --outp/outn--> Cm 3 pF --> mixer (8 switches, 20 um) --> bbip bbin (I)
-                                                  ^    ^    ^    ^       --> bbqp bbqn (Q)
+ rfin --> snapbalun --outp/outn--> Cm 3 pF --> mixer (8 switches, 11.6 um) --> bbip bbin (I)
+                                                 ^    ^    ^    ^         --> bbqp bbqn (Q)
+                                      0.42 pF to each gate pair, 14.5 kohm to vb
                                         lo0  lo90  lo180  lo270 (25% pulses)
- lo2p, lo2n (4.80 to 4.967 GHz) --> lo: buffer, CML divide-by-2, CMOS level shifters,
-                                        phase buffers, pulse gates, drivers
- bias (in the core) --ilo 50 uA--> lo        --isw 50 uA--> swdrive: replica switch sets vcm
+ lo2p, lo2n (4.80 to 4.967 GHz) --> lo: buffer, CML divide-by-2, CML to CMOS converters,
+                                        phase buffers, NAND pulse gates, line drivers,
+                                        clock-loss detector
+ bias (in the core) --ilo 50 uA--> lo     --isw 50 uA--> swdrive: fixed vcm, vb from a replica
 ```
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | rfin | input | 0 V DC through the primary | 50 ohm antenna port |
-| lo2p, lo2n | input | sine, 0.3 V peak a side from 50 ohm | twice the LO, AC-coupled inside the lo cell |
-| bbip, bbin, bbqp, bbqn | output | vcm: 0.42 V (tt), 0.29 V (ss_hot), 0.26 V (ss_cold), 0.55 V (ff_cold) | into the baseband filter, 5.62 kohm and 0.5 pF a node |
+| lo2p, lo2n | input | sine, 0.3 V peak a side from 50 ohm | twice the LO, AC-coupled inside the lo cell; below about 0.2 V peak the detector takes it for no clock |
+| bbip, bbin, bbqp, bbqn | output | vcm: 0.30 to 0.33 V at every corner | into the baseband filter, 5.62 kohm and 0.5 pF a node |
 | iref | input | 50 uA sunk | as the front end |
-| pd | input | CMOS level, 1 = power-down | also stops the LO path and clamps vcm |
+| pd | input | CMOS level, 1 = power-down | also stops the LO path and clamps vcm and vb |
 | vdd, gnd | supply | 1.08 to 1.32 V | |
 
 The baseband filter must hold its input common mode at vcm and draw no DC current from the
-baseband nodes, over 0.25 to 0.56 V. A filter that sets its own common mode pulls the nodes off vcm
-through the switches and moves their on-resistance. The benches return the filter's stand-in to a
-copy of vcm.
+baseband nodes. vcm is a fixed level, 0.30 to 0.33 V over the corners (`swdrive` bench,
+extracted), inside the filter's 0.25 to 0.56 V. The benches return the filter's stand-in to a copy
+of vcm.
 
-- The mixer is double-balanced. outp and outn share the four baseband nodes, so each node is
-  5.0 kohm (the filter's input in parallel with a 43 kohm bias resistor, both to vcm) for each RF
-  side to see mixer_load's 2.03 kohm. The derivation is in `spice/mixer.spice`. With 1.5 pF a node
-  and the filter's 0.5 pF the node's own pole is at 15.9 MHz.
-- The switch drive holds the switches' on-resistance by their overdrive. A replica switch with its
-  gate at vdd carries the isw leg's 50 uA and sets vcm, open loop, so there is no feedback loop to
-  stabilise. Rsw is 85 to 103 ohm over the corners at vcm, but 115 to 137 ohm 50 mV above vcm and
-  67 to 82 ohm 50 mV below it.
-- The LO path divides with two CML latches whose clock pairs have no tail, so the stack fits at
-  1.08 V and -40 C. Tailless pairs into PMOS mirrors, with weak cross-coupled keepers, turn the
-  latches' outputs into CMOS phases near 50% duty cycle, and two inverters buffer each phase. Each
-  25% pulse is started by a NAND of adjacent phases, which turns on a 24 um driver PMOS, and ended
-  by an inverter on the earlier phase, which turns on a separate end NMOS without waiting for the
-  driver's gate. The divider's start state flips the sign of I and Q together, not their order.
-- The mixer and the switch drive are drawn by `layout/mixer.py` (mixer 18,650 um2, switch drive
-  4,582 um2) and pass drc, lvs and their own rows in `signoff/mixer.toml` and
-  `signoff/swdrive.toml`. The eight switches sit in one row, I Q I Q | Q I Q I, with dummies at the
-  ends. The four LO lines run under the row, swap to the reverse order at the centre and are
-  shielded by grounded lines, which brought the extracted LO loads to within 0.4 fF of each other.
-  The replica keeps one 0.9 um finger, since 50 uA in one of the switch's 5 um fingers would leave
-  too little overdrive.
+- Each LO line drives its two switch gates through a 0.42 pF MIM, and 14.5 kohm of rppd returns
+  the gates to vb (6.5 ns at tt). A 25% pulse train of gate swing Vs then sits from vb - Vs/4 to
+  vb + 3Vs/4, and vb is set so that the switch's threshold vcm + Vth falls just above the level
+  where one gate falls past the next one rising. The gates reach about 0.5 V above the threshold,
+  so the switch is 11.6 um for Rsw of 78 to 126 ohm at the gate's settled top (`swdrive` bench, CI run).
+- A stalled LO leaves a DC level on the lines, which the capacitors block, so every gate returns
+  to vb, under the threshold. The divider free-runs near half the LO when its clock stops, so a
+  clock-loss detector in the lo cell holds the converters at rest, and every line low, when no
+  2xLO arrives. The gates are under the threshold 7.6 to 18 ns after the 2xLO stops.
+- The switch drive sets vcm from a mirrored current through rppd, with no loop. vb is a
+  diode-connected replica of one switch finger with its source at vcm, less a drop made of a
+  current proportional to vdd through rppd and a constant copy of isw, so that vb follows the
+  gate swing's quarter with the supply. It has no loop to stabilise. In power-down both are
+  clamped to gnd.
+- The mixer is double-balanced. outp and outn share the four baseband nodes, each 3.5 kohm (the
+  filter's input in parallel with a 9.3 kohm bias resistor, both to vcm). The node was lowered
+  from 5.0 kohm because the mixer's input follows the weighted duty first and the node second.
+- The LO path divides with two CML latches whose clock pairs have no tail. Tailless pairs into
+  PMOS mirrors turn the latch outputs into rail signals, a capacitor and a restoring inverter
+  held at its own threshold keep the phases near 50% up to 5.5 GHz at the ss corners, and two
+  inverters buffer each phase. Each pulse is the AND of its own phase and the one before, both
+  edges through one NAND and one 28/32 um line driver. The divider's start state flips the sign
+  of I and Q together, not their order.
+- The mixer and the switch drive are drawn by `layout/mixer.py` (mixer 27,098 um2, switch drive
+  24,513 um2) and pass drc, lvs and their own rows in `signoff/mixer.toml` and
+  `signoff/swdrive.toml`. The coupling capacitors sit at the centre of the capacitor row, each
+  gate rising on Metal5 under its own capacitor's lead, and the gate resistors stand beside the
+  gate lines.
+- The lo cell is drawn by `layout/lo.py` (41,023 um2) and passes drc and lvs, but its extraction
+  does not divide at the slow corners, so the receiver's benches still run the LO path's
+  schematic (see below).
 
 ![drawn mixer and switch drive](doc/mixer.png)
 
+![drawn LO path](doc/lo.png)
+
 The receiver's rows are the project's own, in `signoff/snapbalun.toml`. They run the extracted
-core, mixer and switch drive with the LO path on the schematic, so the sign-off labels them "on the
-schematic":
+core, mixer and switch drive with the LO path on its schematic, so the sign-off labels them "on the
+schematic". The figures are from `signoff run signoff/snapbalun.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit 6a60cbc.
 
 | Row | Target | tt | Worst | Status |
 |---|---|---|---|---|
-| rx_gain, EMF to baseband I (dB) | at least 14 | 21.0 | 20.4 (ss_hot) | met |
-| mixer_gain, baseband I over RF at the mixer (dB) | at least -1.5 | -1.08 | -1.16 (ss_hot) | met |
-| iq_gain (dB) | at most 0.2 | 0.0002 | 0.0003 (ss_hot) | met |
-| iq_phase, from -90 deg (deg) | at most 2 | 0.008 | 0.009 (ss_cold) | met |
+| rx_gain, EMF to baseband I (dB) | at least 14 | 19.98 | 19.82 (ss_hot) | met |
+| rx_band, LO at 2.40 and 2.4835 GHz (dB) | at least 14 | 20.58 | 19.03 (ss_hot, 2.4835 GHz) | met |
+| mixer_gain, baseband I over RF at the mixer (dB) | at least -1.5 | -1.12 | -1.31 (ss_hot) | met |
+| iq_gain (dB) | at most 0.2 | 0.006 | 0.007 (ff_cold) | met |
+| iq_phase, from -90 deg (deg) | at most 2 | 0.008 | 0.11 (ss_hot) | met |
 | iq_rotation, Q behind I at 40 MHz | 1 | 1 | 1 (every corner) | met |
-| lo_leak at rfin (dBm) | at most -70 | -134 | -133 (ss_cold) | met |
-| mixer_zin, parallel (ohm) | 363 to 675 | 898 | 1189 (ss_cold) | not met |
-| rx_power (mW) | at most 12, tt | 15.05 | | not met |
-| rsw, switch on-resistance at vcm (ohm) | 70 to 130 | 93 | 85 to 103 | met |
-| rsw 50 mV above / below vcm (ohm) | 70 to 130 | 125 / 73 | 137 (ss_hot) / 67 (ff_cold) | not met |
-| lo_duty, conductance-weighted | at least 0.20 | 0.192 | 0.165 (ss_cold) | not met |
-| lo_duty, 20 samples | at least 0.20, tt | | 0.162 (sample 11) | not met |
-| lo_quadrature (deg) | at most 2 | 0.06 | 0.11 (ss_hot) | met |
-| lo_quadrature, 20 samples (deg) | at most 3, tt | | 8.51 (sample 5) | not met |
+| lo_leak at rfin (dBm) | at most -70 | -84.2 | -83.5 (ss_hot) | met |
+| mixer_zin, parallel (ohm) | 363 to 675 | 795 | 1143 (ss_hot) | not met |
+| rx_power (mW) | at most 12, tt | 20.5 | | not met |
+| rsw, at the gate's settled top (ohm) | 70 to 130 | 94 | 78 to 126 | met |
+| rsw 50 mV above / below vcm (ohm) | 70 to 130 | 110 / 82 | 149 (ss_hot) / 69 (ff_cold) | not met |
+| lo_stopped, gates under vcm + Vth 50 ns after the 2xLO stops | 1 | 1 | 1 (every corner) | met |
+| switch_vgs, highest gate-source voltage after pd falls (V) | at most 1.32 | 1.13 | 1.21 (ff_cold) | met |
+| lo_duty, against the gate's settled top | at least 0.20 | 0.177 | 0.160 (ss_hot) | not met |
+| lo_duty, 20 samples | at least 0.20, tt | | 0.153 (sample 8) | not met |
+| lo_quadrature (deg) | at most 2 | 0.14 | 0.16 (ss_hot) | met |
+| lo_quadrature, 20 samples (deg) | at most 3, tt | | 4.91 (sample 2) | not met |
 | lo_overlap, at vcm + Vth, corners and 20 samples | 0 | 0 | 0 | met |
-| lo_divides at 4.80, 4.967, 5.5 GHz | 1 | 1 | 0 at 5.5 GHz (ss_cold, ss_hot) | not met |
-| lo_power (mW) | at most 4, tt | 7.22 | | not met |
+| lo_divides at 4.80, 4.967, 5.5 GHz | 1 | 1 | 1 (every corner) | met |
+| lo_power (mW) | at most 4, tt | 12.7 | | not met |
 
-The front end's gain from the EMF to outp - outn into the real mixer is 22.1 dB at tt and 21.6
-(ss_hot) to 25.6 dB (ss_cold) over the corners, against 19.3 dB into mixer_load, because the mixer
-is lighter than its stand-in.
+The front end's gain from the EMF to outp - outn into the real mixer is 21.1 dB at tt and 20.9 (ff_cold) to 22.9 (ss_cold)
+dB over the corners (`rx` bench). The mixer's input shunts about 79 to 80 fF a side at 2.445 GHz
+against mixer_load's 27 fF, but the band edges stay within 0.4 dB of the centre (`band` and
+`rotation` benches), so the load coils were not retuned.
 
-We traded LO power for a mixer that converts alike at every corner. The first LO cell drew 4.72 mW,
-but its pulses stayed above vcm + Vth for only 11 to 12% of the period at ss_cold, where mixer_gain read
--4.57 dB and mixer_zin 4228 ohm. The buffered pulse gates hold 21.5 to 23.9% at every corner, which
-meets mixer_gain everywhere and brings mixer_zin to 712 to 1189 ohm, at 7.22 mW for the LO path and
-15.05 mW for the receiver. mixer_zin still misses, because the pulses' edges leave each RF side
-open near every crossing. Under ideal rectangular pulses the same mixer reads 578 ohm at ss_cold.
+The waveforms behind the rows at their worst corner were read from the same benches in `signoff
+sim` runs at ss_hot, with vb 10 mV above the CI run's: the gates swing from about 0.33 V to 1.38 V, adjacent gates
+cross just under vcm + Vth, and the pulses are rounded at the top, which is why lo_duty reads low.
+After the 2xLO stops, the last pulses lift two gates above the threshold for a few ns, and every
+gate then settles to vb, under the threshold, well within the 50 ns. Baseband I and Q are clean
+40 and 5 MHz sinusoids with Q 90 degrees behind I and a DC offset of 3 to 5 mV from the LO's
+self-mixing.
 
-We also traded the rsw window for vcm's range. With the switch's source 50 mV off vcm, Rsw leaves
-70 to 130 ohm at ss_hot and ff_cold, because 50 mV is a sixth of the replica's 0.3 V overdrive. A
-15.8 um switch on 0.35 V of overdrive met both rsw rows on the schematic, but put vcm at 0.20 V at
-ss_cold, below the filter's 0.25 V, and the first LO cell's pulses overlapped at its lower
-threshold. The switch stays at 20 um on 0.3 V of overdrive.
+We made three trades on the receiver.
+
+- LO power for division and a fail-safe LO. The LO path draws 12.7 mW at tt against 4, and the
+  receiver 20.5 mW. The phase buffers take about 40% and the NANDs about 31%. Division at 5.5 GHz
+  at the ss corners needed the converters' restoring inverters and the phase buffers, and the
+  pulse former's single driver cannot make edges short enough for lo_duty at any power tried
+  (doc/attempts/lo_power_4 to _6, lo_duty_6 to _8).
+- The rsw window for a gate top that follows the supply. Without a regulated driver supply the
+  gate's top moves with vdd, and Rsw leaves 70 to 130 ohm 50 mV either side of vcm at ss_hot and
+  ff_cold (doc/attempts/rsw_window_4).
+- mixer_zin for overlap margin. The pulses are held near 23% at the threshold so that no mismatch
+  sample overlaps, which keeps lo_duty, and with it the mixer's input, short of its rows.
+
+The drawn LO path (`signoff/lo.toml`) passes drc and lvs, but its extraction carries 14 to 21 fF of
+wiring on the latch outputs, the clock and the converters' inner nets, against the 1 to 5 fF that
+the schematic was sized with, and it stops dividing at tt and the ss corners. A resizing for that
+wiring divided on the cell's own bench at every corner, but on the lo bench it lost lo_quadrature
+at tt, division at 5.5 GHz at the slow corners and most of lo_duty, so it was not taken
+(doc/attempts/lo_divides_5 to _9). The receiver's benches therefore still place the LO path's
+schematic, and both cases are listed in `signoff/pending`.
 
 The records of every attempt on a missed row are in `doc/attempts/`, and all of these rows are
 listed in `signoff/pending`.
@@ -189,23 +223,25 @@ estimate.
 
 ## CI budget
 
-CPU time of one run, from the ngspice logs of CI's run on this machine (2026-12-24), and the count of
-runs in `make test`:
+CPU time of one run, from the ngspice logs of CI's run on this machine (commit 6a60cbc,
+2026-12-24), and the count of runs in `make test`:
 
 | Part | Runs | CPU a run | Note |
 |---|---|---|---|
-| rx bench | 4 corners | 529 to 563 s | 2194 s for the four, slowest at ss_cold; 5 ps steps over 300 ns |
-| rotation bench | 4 corners | 108 to 119 s | 60 ns through the whole receiver |
-| lo_order fault | 4 corners of rotation | 103 to 121 s | iq_rotation reruns at every corner |
-| lo bench | 4 corners at 4.80, 4.88, 4.967 and 5.5 GHz, and 20 mismatch samples at tt | 28 to 45 s | 1215 s for the 36 |
-| front-end and block benches, model bench | 1 to 24 a bench | tran 112 to 133 s, the others less | tran's is wall time from its run files, since it prints no CPU time |
-| core, mixer, switch drive: extraction, drc, lvs, pex, rows | 1 each | under 1 minute each | the core's fault too |
+| rx bench | 4 corners | 383 to 439 s | slowest at ff_cold; 5 ps steps over 300 ns |
+| rotation bench | 4 corners | 89 to 97 s | 60 ns through the whole receiver, slowest at tt |
+| band bench | 4 corners at 2xLO of 4.80 and 4.967 GHz | 75 to 84 s | about 60 ns each, slowest at tt |
+| lo_order fault | 4 corners of rotation | about 90 s | iq_rotation reruns at every corner |
+| lo bench | 4 corners at 4.80, 4.88, 4.967 and 5.5 GHz, and 20 mismatch samples at tt | 33 to 43 s | 1386 s for the 36 |
+| lostop bench | 4 corners | 56 to 60 s | 100 ns of the LO path, mixer and switch drive |
+| switch_wakeup bench | 4 corners | 23 to 28 s | two transients a run |
+| front-end and block benches, model bench | 1 to 24 a bench | tran 112 to 133 s, the others less | as in the run before |
+| core, mixer, switch drive, LO path: extraction, drc, lvs, pex, rows | 1 each | under 1 minute each | the core's fault too |
 
-The `spec` group of `signoff/snapbalun.toml` took 593 s and its three faults 238 s on 8 cores, and
-the whole `.ci/run` in a fresh clone with an empty HOME took 16 min 10 s (89 CPU minutes), against
-the 25 minute target. The buffered pulse gates added about 40% to the rx and rotation benches' CPU
-time. The rx runs set the critical path, so a machine with fewer cores stretches the
-run roughly in proportion to the CPU time.
+The `spec` group of `signoff/snapbalun.toml` took 660 s and its three faults 172 s on 8 cores, and
+the whole `.ci/run` in a fresh clone with an empty HOME took about 16 minutes, against the 20 minute
+target. The rx runs set the critical path, so a machine with fewer cores stretches the run roughly
+in proportion to the CPU time.
 
 ## Design notes
 
@@ -248,7 +284,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that f
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages into build/venv, Icarus and Verilator if missing, draws and extracts the core, the mixer and the switch drive, runs every bench of `signoff/snapbalun.toml` at the typical corner, prints their figures and then the rows that miss |
+| `make` | installs the Python packages into build/venv, Icarus and Verilator if missing, draws and extracts the core, the mixer, the switch drive and the LO path, runs every bench of `signoff/snapbalun.toml` at the typical corner, prints their figures and then the rows that miss |
 | `make test` | the same set-up, the Python tests, the model's testbench in Icarus and Verilator, `signoff/pending`, and `signoff run` on each configuration in `signoff/` |
 | `make datasheet` | a fresh `signoff run` of `signoff/snapbalun.toml`, then the datasheet's plots and tables from it |
 | `make crossings` | the block and whole-circuit benches at the crossing corners outside CI (`doc/crossings.rst`) |
