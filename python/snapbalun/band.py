@@ -33,19 +33,14 @@ def figures(time, columns, emf):
     q_bb = rx.phasor(time, columns["q_diff"], baseband, start, stop)
     if abs(i_bb) == 0 or abs(q_bb) == 0:
         raise ValueError("no baseband tone")
-    rf_v = rx.phasor(time, columns["rf_v"], tone, start, stop)
-    if abs(rf_v) == 0:
-        raise ValueError("no RF tone at the mixer input")
-    admittance = rx.phasor(time, columns["rf_i"], tone, start, stop) / rf_v
-    if admittance.real <= 0:
-        raise ValueError(f"the mixer input has no positive conductance ({1 / admittance:.4g} ohm)")
+    _, resistance, capacitance = rx.mixer_input(time, columns, tone, start, stop)
 
     return {
         "rx_band": 20 * np.log10(abs(i_bb) / emf),
         "rx_band_q": 20 * np.log10(abs(q_bb) / emf),
         "band_lo_ghz": lo / 1e9,
-        "band_mixer_zin": 1 / admittance.real,
-        "band_mixer_cin_ff": admittance.imag / (2 * np.pi * tone) * 1e15,
+        "band_mixer_zin": resistance,
+        "band_mixer_cin_ff": capacitance * 1e15,
     }
 
 

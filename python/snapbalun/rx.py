@@ -45,6 +45,19 @@ def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
+def mixer_input(time, columns, tone, start, stop):
+    """RF voltage at the mixer's input and its parallel resistance and capacitance a side at the tone.
+
+    Per side: V(outp) - V(outn) against the difference of the two Cm currents."""
+    rf_v = phasor(time, columns["rf_v"], tone, start, stop)
+    if abs(rf_v) == 0:
+        raise ValueError("no RF tone at the mixer input")
+    admittance = phasor(time, columns["rf_i"], tone, start, stop) / rf_v
+    if admittance.real <= 0:
+        raise ValueError(f"the mixer input has no positive conductance ({1 / admittance:.4g} ohm)")
+    return rf_v, 1 / admittance.real, admittance.imag / (2 * np.pi * tone)
+
+
 def figures(time, columns, lo, tone, emf, start, stop):
     baseband = tone - lo
     if baseband <= 0:
@@ -60,16 +73,7 @@ def figures(time, columns, lo, tone, emf, start, stop):
     leak = phasor(time, columns["rfin"], lo, start, stop)
     leak_dbm = 10 * np.log10(abs(leak) ** 2 / (2 * 50.0) / 1e-3) if abs(leak) > 0 else -300.0
 
-    rf_v = phasor(time, columns["rf_v"], tone, start, stop)
-    if abs(rf_v) == 0:
-        raise ValueError("no RF tone at the mixer input")
-
-    # per side: V(outp) - V(outn) against the difference of the two Cm currents
-    impedance = rf_v / phasor(time, columns["rf_i"], tone, start, stop)
-    conductance = (1 / impedance).real
-    susceptance = (1 / impedance).imag
-    if conductance <= 0:
-        raise ValueError(f"the mixer input has no positive conductance ({impedance:.4g} ohm)")
+    rf_v, resistance, capacitance = mixer_input(time, columns, tone, start, stop)
 
     return {
         "rx_gain": 20 * np.log10(abs(i_bb) / emf),
@@ -78,8 +82,8 @@ def figures(time, columns, lo, tone, emf, start, stop):
         "iq_gain": abs(20 * np.log10(abs(i_bb) / abs(q_bb))),
         "iq_phase": abs(phase),
         "lo_leak": leak_dbm,
-        "mixer_zin": 1 / conductance,
-        "mixer_cin_ff": susceptance / (2 * np.pi * tone) * 1e15,
+        "mixer_zin": resistance,
+        "mixer_cin_ff": capacitance * 1e15,
         "rx_power": mean(time, columns["supply"], start, stop) * 1e3,
     }
 
