@@ -1,6 +1,5 @@
-snapbalun sp: three-port S-parameters, rfin, outp, outn
+snapbalun sp: the front end's own three-port S-parameters, rfin, outp, outn, nothing at the outputs but the ports
 .include spice/snapbalun.spice
-.include tb/mixer_load.spice
 
 * output ports are DC-blocked in the bench, because the outputs sit near vdd
 Vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -9,11 +8,14 @@ Vport_n port_n 0 dc 0 ac 1 portnum 3 z0 50
 Cblock_p port_p outp 10n
 Cblock_n port_n outn 10n
 Xdut rfin outp outn iref pd ilo isw vdd 0 snapbalun
-Xmixer outp outn vdd 0 mixer_load
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Vpd pdrive 0 0
 Rpd pdrive pd 100
+
+* the LO path's and the switch drive's input diodes take the ilo and isw legs, as in the receiver
+XMilo ilo ilo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XMisw isw isw 0 0 sg13_lv_nmos w=20u l=1u ng=10
 
 .control
 sp lin 1000 0.1g 10g
