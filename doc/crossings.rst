@@ -69,7 +69,7 @@ and 4.3 for the transformer.
 Results
 -------
 
-Figures from one run on 2026-12-24 of the design at the commit that carries this note, made with::
+Figures from one run on 2026-12-25 of the design at the commit that carries this note, made with::
 
    make crossings
 
@@ -89,12 +89,13 @@ tt only are printed with no verdict, for the effect of the metal spread.
 Whole circuit
 -------------
 
-Gain, imbalance, S11, K and delta hold at all four crossings. NF holds at three of them and is missed
-at ss_hot_metal, 5.83 dB against 5.5 dB. There the windings and coils have Q 4.3 to 4.7 (30% more
-sheet resistance and the tc1 rise at 105 C), against Q 8 in the specification. The attempts to recover
-the noise are in doc/failures.rst, and the case is listed in signoff/pending with its figure. S11
-reads -7.37 dB at ss_cold_bcs, a margin of 0.37 dB. The phase error, a stretch row, reads 5.3 to 5.5
-degrees against 5 and is missed at every crossing, as at the CI corners.
+Gain, imbalance, S11, K and delta hold at all four crossings. K is taken on the front end alone,
+with nothing at the outputs but the ports, and reads 2.22 to 4.86. NF holds at three of the crossings
+and is missed at ss_hot_metal, 5.97 dB against 5.5 dB. There the windings and coils have Q 4.3 to
+4.7 (30% more sheet resistance and the tc1 rise at 105 C), against Q 8 in the specification. The
+attempts to recover the noise are in doc/failures.rst, and the case is listed in signoff/pending with
+its figure. S11 reads -7.46 dB at ss_cold_bcs, a margin of 0.46 dB. The phase error, a stretch row,
+reads 5.3 to 5.8 degrees against 5 and is missed at every crossing, as at the CI corners.
 
 Block rows
 ----------

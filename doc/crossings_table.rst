@@ -77,66 +77,66 @@
    * - lna
      - ``gain_min_db``
      - at least 19
-     - 18.49 missed
-     - 20.07 met
-     - 20.85 met
-     - 17.48 missed
+     - 18.18 missed
+     - 20 met
+     - 20.38 met
+     - 17.04 missed
    * - lna
      - ``nf_max_db``
      - none
-     - 3.545 no row
-     - 2.006 no row
-     - 2.221 no row
-     - 3.967 no row
+     - 3.671 no row
+     - 2.077 no row
+     - 2.328 no row
+     - 4.123 no row
    * - ac
      - ``gain_min_db``
      - at least 11
-     - 17.71 met
-     - 20.73 met
-     - 20.39 met
-     - 15.91 met
+     - 16.89 met
+     - 20.28 met
+     - 19.19 met
+     - 14.9 met
    * - ac
      - ``imbalance_max_db``
      - at most 1
-     - 0.08095 met
-     - 0.06807 met
-     - 0.04355 met
-     - 0.1676 met
+     - 0.07708 met
+     - 0.1166 met
+     - 0.1723 met
+     - 0.0549 met
    * - ac
      - ``phase_err_max_deg``
      - at most 5
-     - 5.535 missed, stretch
-     - 5.319 missed, stretch
-     - 5.458 missed, stretch
-     - 5.511 missed, stretch
+     - 5.653 missed, stretch
+     - 5.255 missed, stretch
+     - 5.781 missed, stretch
+     - 5.751 missed, stretch
    * - noise
      - ``nf_max_db``
      - at most 5.5
-     - 5.056 met
-     - 2.734 met
-     - 2.945 met
-     - 5.833 missed
+     - 5.168 met
+     - 2.797 met
+     - 3.036 met
+     - 5.973 missed
    * - sp
      - ``s11_max_db``
      - at most -7
-     - -9.098 met
-     - -7.369 met
-     - -9.528 met
-     - -9.633 met
+     - -9.25 met
+     - -7.455 met
+     - -9.786 met
+     - -9.853 met
    * - sp
      - ``k_min``
      - at least 1
-     - 10.32 met
-     - 9.658 met
-     - 8.253 met
-     - 13.26 met
+     - 3.334 met
+     - 2.243 met
+     - 2.224 met
+     - 4.862 met
    * - sp
      - ``delta_max``
      - at most 1
-     - 0.7277 met
-     - 0.7178 met
-     - 0.7997 met
-     - 0.7482 met
+     - 0.7413 met
+     - 0.7902 met
+     - 0.8177 met
+     - 0.7576 met
    * - bias
      - ``i_aux_ma``
      - 0.291 to 0.309
@@ -154,14 +154,14 @@
    * - bias
      - ``i_pd_ua``
      - at most 1
-     - 0.9359 met
-     - 1.2e-04 met
-     - 4.7e-03 met
-     - 0.04192 met
+     - 0.9438 met
+     - 1.6e-04 met
+     - 5.3e-03 met
+     - 0.04217 met
    * - bias
      - ``settle_ns``
      - at most 1000
-     - 513.3 met
-     - 446.2 met
-     - 590.2 met
-     - 530.8 met
+     - 418.1 met
+     - 396 met
+     - 480.9 met
+     - 463.8 met

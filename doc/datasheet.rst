@@ -276,12 +276,12 @@ Outside CI, the shortest bench of each block and the whole circuit's ac, noise a
 four crossings (``make crossings``, ``doc/crossings.rst``): ff at 105 C and 1.08 V, ss at -40 C with
 bcs passives, ff at -40 C and 1.32 V with wcs passives, and ss_hot with the windings' and coils'
 resistance 30% high. Gain, imbalance, S11, K and delta hold at all four, and so do the bias
-currents and the power-down current (0.94 uA at ff, 105 C, 1.08 V). S11 reads -7.37 dB at ss with
-bcs passives.
+currents and the power-down current (0.94 uA at ff, 105 C, 1.08 V). S11 reads -7.46 dB at ss with
+bcs passives, and K of the front end alone 2.22 at ff, -40 C, 1.32 V with wcs passives.
 
-With the coil resistance 30% high (Q 4.3 to 4.7 at 105 C), NF reads 5.83 dB at ss_hot against the
+With the coil resistance 30% high (Q 4.3 to 4.7 at 105 C), NF reads 5.97 dB at ss_hot against the
 5.5 dB limit. The specification defines the coils at Q 8. More LNA current or a stronger aux pair
-brings it to 5.51 dB at best and breaks S11, so the case stays listed.
+brought it to 5.51 dB at best on an earlier cut and broke S11, so the case stays listed.
 
 Rows not met
 ------------
@@ -307,4 +307,4 @@ Each is listed in ``signoff/pending`` with its best figure, and its attempts are
   ``doc/attempts``.
 - The drawn LO path's own row, lo_block_division, which reads no value at tt and the ss corners on
   its extraction, and with it the receiver's benches on that extraction.
-- NF at ss_hot with the metal 30% high, a crossing outside CI, 5.83 dB against 5.5.
+- NF at ss_hot with the metal 30% high, a crossing outside CI, 5.97 dB against 5.5.

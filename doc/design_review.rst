@@ -525,3 +525,8 @@ names the bench and row that now cover each case; the figures are in the README'
        filter's 5.62 kohm), where Rp D^2 reads 24 to 25 ohm. With the delivered duty mixer_zin
        still misses at tt and the ss corners and stays listed.
      - ``rx`` bench (mixer_zin, mixer_gain)
+   * - W12
+     - The sp bench held the mixer stand-in inside the two-port, hiding the cascodes' negative output conductance.
+     - serious
+     - The bench now takes the front end alone. An RC on each output damps it.
+     - ``sp`` bench

@@ -1182,3 +1182,22 @@ between neighbouring wells and TopMetal1 spacing between two MIM rows failed drc
 Fix: the buffer sits over the latches with the clock nets in the channel's top rows, the leads
 move outward, the short drains are lengthened, same-net wells are joined and the MIM rows are
 3.3 um apart.
+
+Front end potentially unstable without its load
+-----------------------------------------------
+
+Cause: the sp bench placed the mixer stand-in across outp and outn inside the two-port, and its
+resistors hid a negative differential output conductance. On the front end alone the extracted
+core read K of -0.217 at ff_cold, 0.38 at ss_cold and 0.91 at tt (abs(Sdd22) up to 1.004). Each
+cascode's drawn drain-to-source coupling (16.8 fF a side, outp to dp) with M5's gm and the
+capacitance at dp gives a negative output conductance from 5 to 10 GHz. With only those two
+capacitors removed the same run read 1.44 at ff_cold.
+
+Fix: the sp bench now takes the front end alone and the loaded figure is a row of its own
+(rollett_k_loaded). The cascodes' drains are joined on Metal1 above the fingers with no Metal2
+over them, which takes the coupling to 13.5 fF, and a series RC of 1 kohm rppd and a 10 fF MIM
+from each output to vdd loads the outputs above the band. The two damping nets were first drawn on
+adjacent tracks over 108 um, which coupled them by 8.7 fF and cost 1.1 dB of gain at ss_hot, so
+each cap now sits on its own side of its resistor. Cross-coupled neutralising capacitors (outp to
+dn) gave K of 1.47 at ff_cold but took the common-mode output reflection to 0.993 at 9.7 GHz, so
+they were not used.

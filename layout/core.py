@@ -69,6 +69,8 @@ SIZES = {
     "M3": ("nmos", 40, 0.13, 8, 15),
     "Cex": ("cmim", 31.62, 31.62, 0, 1),
     "M5": ("nmos", 60, 0.13, 12, 2),
+    "Rdamp": ("rppd", 1, 3.7, 0, 1),
+    "Cdamp": ("cmim", 2.55, 2.55, 0, 1),
     # fillers
     "dummy": ("nmos", 10, 0.13, 2, 1),
     "dummyp": ("pmos", 5, 1, 1, 1),
@@ -76,6 +78,7 @@ SIZES = {
 
 # RULES USED BY CONSTRUCTION (um)
 GAP = 0.8                # between elements of a band
+COMB = {"M5"}            # drains joined on Metal1 above the fingers, with no Metal2 over them
 TRACK_SPACE = 0.6        # between channel tracks, above Mn.e
 TRACK = 0.4
 WIDE_TRACK = 1.0
@@ -150,7 +153,7 @@ class Mos:
 
     def __init__(self, name, nets):
         self.kind, w, l, ng, _ = SIZES[name]
-        self.nets = nets
+        self.name, self.nets = name, nets
         self.cell = pcell(self.kind, w=micron(w), l=micron(l), ng=ng)
         self.finger = w / ng
         strips = [b for b in shapes_of(self.cell, LAYERS["m1"]) if abs(b[1]) < 1e-6 and abs(b[3] - self.finger) < 1e-6]
@@ -184,6 +187,15 @@ class Mos:
         up_to_m3(sx, sy)
 
         # drains
+        if self.name in COMB:
+            # Metal2 over the fingers adds to the drain-source coupling that turns the
+            # cascode's output negative at high frequency
+            for cx in drains:
+                rect("m1", ox + cx - 0.08, oy + wf - 0.1, ox + cx + 0.08, oy + wf + 1.02)
+            rect("m1", ox + drains[0] - 0.13, oy + wf + 0.70, ox + drains[-1] + 0.13, oy + wf + 1.02)
+            dx, dy = ox + drains[-1], oy + wf + 0.86
+            up_to_m3(dx, dy)
+            return [(gate, gx, gy, "up"), (source, sx, sy, "up"), (drain, dx, dy, "up")]
         rows = [wf / 2] if wf < 1.2 else [0.3 + 0.6 * k for k in range(int((wf - 0.6) / 0.6) + 1)]
         for cx in drains:
             rect("m1", ox + cx - 0.13, oy, ox + cx + 0.13, oy + wf)
@@ -330,12 +342,16 @@ def floorplan():
     lna_n = interleaved(("M3", "dp gp srcp"), ("M3", "dn gn srcn"), SIZES["M3"][4])
     lna_n += mos_list(("M5", "outp vcas dp"), ("M5", "outn vcas dn"))
     lna_n += [Res("Rbias", ["vlna", "gp"]), Res("Rbias", ["vlna", "gn"])]
+    lna_n += [Res("Rdamp", ["outp", "dmp"]), Res("Rdamp", ["outn", "dmn"])]
 
     bias_caps = [Cap("Caux", ["vaux", "zaux"]), Cap("Clna", ["vlna", "gnd"]), Cap("Ccas", ["vcas", "gnd"])]
     aux_caps = [Cap("Cin1", ["rfin", "g1"]), Cap("Cin2", ["rfin", "g2"])]
     # s2 (M2's drain) is the high-impedance end, so its coupling plates sit next to the aux pair
     lna_caps = [Cap("Cc", ["s2", "gn"]) for _ in range(SIZES["Cc"][4])] + [Cap("Cex", ["gn", "srcn"]), Cap("Cex", ["gp", "srcp"])]
-    lna_caps += [Cap("Cc", ["s1", "gp"]) for _ in range(SIZES["Cc"][4])]
+    # each damping cap sits on its own side of its resistor, so that dmp and dmn share no
+    # stretch of the channel
+    s1_plates = [Cap("Cc", ["s1", "gp"]) for _ in range(SIZES["Cc"][4])]
+    lna_caps += s1_plates[:1] + [Cap("Cdamp", ["vdd", "dmp"])] + s1_plates[1:2] + [Cap("Cdamp", ["vdd", "dmn"])] + s1_plates[2:]
 
     lower, upper = mirror_rows()
     pmos_extra = mos_list(("Mina", "ma drep tail"), ("Minb", "vaux srep tail"), ("Minvp1", "pdb pd vdd"),

@@ -55,4 +55,13 @@ XM5a outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1  ; 120 um, 2.8 m
 XM5b outp vcas dp gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM6a outn vcas dn gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM6b outn vcas dn gnd sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
+
+* OUTPUT DAMPING
+* The drawn cascodes couple each drain to its source by about 13 fF, which with M5's gm and
+* the capacitance at dp makes the output conductance negative from 5 to 10 GHz. A series RC
+* to vdd loads the outputs there. The drawn dmp and dmn nets add about 8 fF each to the cap.
+XRdp outp dmp gnd rppd w=1u l=3.7u  ; about 1 kohm
+XCdp vdd dmp cap_cmim w=2.55u l=2.55u  ; 10 fF
+XRdn outn dmn gnd rppd w=1u l=3.7u
+XCdn vdd dmn cap_cmim w=2.55u l=2.55u
 .ends lna

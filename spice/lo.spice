@@ -58,7 +58,7 @@ Xpulse270 c270 c180 lo270 vdrv vdd gnd lo_pulse
 * Mdetp and Mdetn sit at the clock pairs' bias and each carries a quarter of the ilo diode's
 * current, 25 uA together, against Mup's 37.5 uA. The 2xLO drive rectifies in them and pulls sense
 * low; with no clock Mup wins and sense rises within about 12 ns. A drive of 0.15 V peak a side
-* is not taken for a clock.
+* is still taken for a clock.
 .subckt lo_detect gp gn ilo pd halt run vdd gnd
 XMdetp sense gp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMdetn sense gn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -169,7 +169,7 @@ def plot_s11_k(curves, path):
         axes.set_xlabel("frequency (GHz)")
         axes.grid(alpha=0.3, which="both")
     s11_axes.legend(fontsize=7, loc="lower left")
-    figure.suptitle(f"S11 and K, input to differential output: {TRANSISTOR}", fontsize=9)
+    figure.suptitle(f"S11 and K of the front end alone, input to differential output: {TRANSISTOR}", fontsize=9)
     save(figure, path)
 
 

@@ -103,7 +103,7 @@ stand-in `tb/mixer_load.spice`, because .ac, .noise and .sp need a linear load.
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | rfin | input | 0 V DC through the primary | 50 ohm antenna port |
-| lo2p, lo2n | input | sine, 0.3 V peak a side from 50 ohm | twice the LO, AC-coupled inside the lo cell; below about 0.2 V peak the detector takes it for no clock |
+| lo2p, lo2n | input | sine, 0.3 V peak a side from 50 ohm | twice the LO, AC-coupled inside the lo cell; the detector holds every LO line low when the 2xLO stops, and still takes a drive of 0.15 V peak a side for a clock |
 | bbip, bbin, bbqp, bbqn | output | vcm: 0.30 to 0.33 V at every corner | into the baseband filter, 5.62 kohm and 0.5 pF a node |
 | iref | input | 50 uA sunk | as the front end |
 | pd | input | CMOS level, 1 = power-down | also stops the LO path and clamps vcm and vb |
