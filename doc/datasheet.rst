@@ -17,7 +17,7 @@ inductive source degeneration and added gate-source capacitance, and tuned loads
    :alt: the drawn core
 
 The core (aux pair, LNA transistors, bias cell, their resistors and MIM capacitors) is drawn and
-measures 151,011 um2. The transformer and the four coils are lumped models with Q 8 at 2.4 GHz and sit
+measures 155,180 um2 (``signoff run signoff/core.toml``, CI run of commit 87e08a2). The transformer and the four coils are lumped models with Q 8 at 2.4 GHz and sit
 outside the core.
 
 Ports
@@ -62,7 +62,7 @@ Ports
 Results
 -------
 
-Every row below is from ``signoff run signoff/snapbalun.toml`` of 2026-12-24 at the four corners (tt; ss_hot at
+Every row below is from ``signoff run signoff/snapbalun.toml`` of 2026-12-25 (CI run of commit 87e08a2) at the four corners (tt; ss_hot at
 1.08 V and 105 C; ss_cold at 1.08 V and -40 C; ff_cold at 1.32 V and -40 C), and the table is written
 from that run's ``spec/values.csv`` by ``make datasheet``. Band rows are the worst over 2.400 to 2.4835
 GHz. The whole-circuit benches (ac, noise, sp, tran, wakeup, startup) simulate the extracted core with
@@ -81,7 +81,7 @@ transformer and coils.
 Curves
 ------
 
-The curves come from the same ``signoff run`` of 2026-12-24 and are drawn by ``make datasheet``.
+The curves come from the same ``signoff run`` of 2026-12-25 and are drawn by ``make datasheet``.
 
 .. image:: gain_nf.png
    :alt: gain and NF over the band at the four corners
@@ -93,8 +93,12 @@ extracted core, dashed from the model with each corner's parameters. The model's
 .. image:: s11_k.png
    :alt: S11 and Rollett K from 0.1 to 10 GHz
 
-S11 and Rollett K of the input to the differential output, ``sp`` bench on the extracted core. The
-front end is unconditionally stable from 0.1 to 10 GHz at every corner.
+S11 and Rollett K of the front end alone, from the input to the differential output with nothing at
+the outputs but the ports, ``sp`` bench on the extracted core. K is at least 1.93 (ff_cold, near
+6 GHz) and abs(delta) at most 0.81 (ss_cold) from 0.1 to 10 GHz, so the front end is unconditionally
+stable there at every corner. A series RC on each output (1 kohm and 10 fF to vdd) holds K above 1
+against the cascodes' drawn drain-to-source coupling. With the mixer stand-in inside the two-port
+(``sp_loaded`` bench, row rollett_k_loaded) K is at least 10.9.
 
 .. image:: twotone.png
    :alt: two-tone sweep of the model
@@ -109,15 +113,15 @@ Linearity
 The model takes IIP3 from the LNA's input device. The model bench sweeps the device's gate voltage
 around its operating point, fits Id(Vgs), and takes the gate-source amplitude at the intercept as
 sqrt(4/3 gm1/gm3). The voltage gain from the source EMF to that gate-source voltage, from the block
-runs, refers it to the antenna port as available power. This gives an input IIP3 of 5.3 dBm at
-ff_cold to 8.3 dBm at ss_hot, and 5.8 dBm at tt (model bench). The estimate leaves out the aux pair's
+runs, refers it to the antenna port as available power. This gives an input IIP3 of 5.5 dBm at
+ff_cold to 8.6 dBm at ss_hot, and 6.0 dBm at tt (model bench, CI run of commit 87e08a2). The estimate leaves out the aux pair's
 own distortion and the cascode. The published balun alone measured +23 dBm; here the LNA's input
 device sets the figure.
 
 ``make twotone`` runs a two-tone transient of the transistors at tt (extracted core, lumped
 transformer and coils, into the mixer load). Tones at 2.44 and 2.45 GHz from -30 to -20 dBm each give
 third-order products at 2.43 and 2.46 GHz with a slope of 3 and an input IIP3 of 3.2 dBm, with 19.5 dB
-of gain (run of 2026-12-24). The gm3 estimate is 2.6 dB above the transistors at tt, and the aux pair
+of gain (run of 2026-12-24, on the design before the outputs' damping RC). The gm3 estimate is 2.6 dB above the transistors at tt, and the aux pair
 and the cascode, which it leaves out, are the likely cause; no run has split the two. The model keeps
 the estimate, because CI can make it at every corner, so the chip's simulations should allow 2.6 dB
 less IIP3 than the model's parameter.
@@ -153,7 +157,7 @@ at 2.44 GHz against the whole circuit's on the extracted core.
 
 .. include:: model_parameters.rst
 
-The error is at most 0.017 dB at every corner (``signoff run``, 2026-12-24). What the model leaves out is the coupling between the
+The error is at most 0.038 dB at every corner (``signoff run``, 2026-12-25). What the model leaves out is the coupling between the
 blocks that a two-port cascade can't hold. The largest part is the common mode on the secondary, since
 s1 is driven from M1's low source impedance and s2 from M2's drain. The whole circuit carries 2.3% of
 the difference signal there (-32.6 to -33.0 dB), and the LNA's symmetry keeps it from the output. The
@@ -162,9 +166,9 @@ first model bench built from the schematic cells read up to 0.65 dB, all of it t
 inner-net capacitance (``doc/failures.rst``).
 
 The planted fault ``coupling_typo`` types the transformer's coupling as 0.38. At tt A_XF falls from
-0.61 to 0.42 and the model's NF rises from 3.8 to 6.1 dB, which fails the row model_nf (``signoff
-sim`` of the model bench with the patch applied). The model still follows the circuit, within 0.04
-dB.
+0.60 to 0.41 and the model's NF rises from 3.90 to 6.23 dB, and at ss_hot to 8.02 dB, which fails
+the row model_nf (the fault's run in CI of commit 87e08a2). The model still follows the circuit,
+within 0.08 dB at every corner.
 
 Changes against the published 0.18 um design
 --------------------------------------------
@@ -174,7 +178,8 @@ Changes against the published 0.18 um design
   2.4 GHz. Its resistors follow TopMetal2's tc1, so the windings lose about 30% more at 105 C.
 - Aux pair operating point. The pair runs at 0.3 mA, where the published pair took 0.67 mA. The
   pair's current, reflected by the transformer, lowers the input conductance, and above 0.3 mA S11
-  misses at ff_cold on the extracted core; at 0.8 mA K goes negative. M1 is 150 um near gm/Id 20 and
+  misses at ff_cold on the extracted core; at 0.8 mA K went negative even with the mixer stand-in
+  inside the two-port. M1 is 150 um near gm/Id 20 and
   M2 is 20 um near 11, so that the follower's lower gain into s1 balances the common-source path.
 - Input network. The primary is fed straight from rfin and the aux gates take rfin through 7 pF. A
   series capacitor ahead of the primary was tried first and cost S11.
@@ -219,7 +224,7 @@ adjacent gates cross. The 11.6 um switches read 78 to 126 ohm at the gate's sett
 corners, and vcm is fixed at 0.30 to 0.33 V (``swdrive`` bench, extracted). The conductance-weighted
 duty of the gates, the integral of max(0, Vg - vcm - Vth) over (Vg,top - vcm - Vth) T, is 0.16 to
 0.19 against the 0.20 that a 25% mixer needs (``lo`` bench, LO path on the schematic), and the
-mixer's parallel input resistance follows it, 632 ohm at ff_cold to 1143 ohm at ss_hot (``rx``
+mixer's parallel input resistance follows it, 629 ohm at ff_cold to 1144 ohm at ss_hot (``rx``
 bench), above the stand-in's 519 ohm. The mixer converts at -1.0 to -1.3 dB from the RF
 differential voltage to I. The front end's rows keep the stand-in, which stays the conservative
 load. The README's receiver section gives every receiver row, its run and the trades made.
@@ -228,8 +233,9 @@ Noise
 -----
 
 A grouped ``.noise`` breakdown at 2.44 GHz on the extracted core (dev run of the noise bench with
-every contribution printed, on the design before the LNA replica's change, whose NF at 2.44 GHz was
-0.05 dB higher at ss_hot) gives these parts of F - 1:
+every contribution printed, on an earlier design, before the LNA replica's change and the outputs'
+damping RC) gives these parts of F - 1. Its NF at 2.44 GHz is 0.08 dB under this design's at both
+corners (3.90 and 5.34 dB, whole circuit in the model bench, CI run of commit 87e08a2):
 
 .. list-table::
    :header-rows: 1
@@ -296,10 +302,10 @@ Each is listed in ``signoff/pending`` with its best figure, and its attempts are
 - aux_boost (0.70 dB against 2.5), aux_noise (2.03 dB at ss_hot against 1.5) and aux_phase (72.5
   degrees against 15) on the balun alone. No pair current meets them together, and the phase is set
   by the secondary loop.
-- lna_gain, 18.13 dB at ss_hot against 19 from the balun's output impedance. The current that would
+- lna_gain, 17.87 dB at ss_hot against 19 from the balun's output impedance. The current that would
   reach it costs about 1 dB of S11 at ff_cold, past the s11 limit on the extracted core.
-- Phase error, a stretch row, 5.52 degrees at ff_cold against 5.
-- The receiver's mixer_zin (1143 ohm at ss_hot against 363 to 675), rsw 50 mV above and below vcm
+- Phase error, a stretch row, 5.65 degrees at ss_cold against 5.
+- The receiver's mixer_zin (1144 ohm at ss_hot against 363 to 675), rsw 50 mV above and below vcm
   (149 and 69 ohm against 70 to 130), rx_power (20.5 mW at tt against 12), and the LO path's
   lo_duty (0.160 at ss_hot against 0.20, and 0.153 over 20 samples at tt), lo_power (12.7 mW
   against 4) and lo_quadrature_mismatch (4.91 against 3 degrees). These run the extracted mixer and

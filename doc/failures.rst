@@ -1200,4 +1200,5 @@ from each output to vdd loads the outputs above the band. The two damping nets w
 adjacent tracks over 108 um, which coupled them by 8.7 fF and cost 1.1 dB of gain at ss_hot, so
 each cap now sits on its own side of its resistor. Cross-coupled neutralising capacitors (outp to
 dn) gave K of 1.47 at ff_cold but took the common-mode output reflection to 0.993 at 9.7 GHz, so
-they were not used.
+they were not used. The CI run of commit 87e08a2 reads K of 1.93 (ff_cold) to 4.11 (ss_hot) and
+abs(delta) of at most 0.81, at a cost of 0.9 dB of gain and 0.02 dB of NF at ss_hot.

@@ -3,33 +3,34 @@
 ====================== ================= ========= ======================== ======= ====================================== ================
 Row                    Limit             Worst     Where                    Margin  Netlist                                Status
 ====================== ================= ========= ======================== ======= ====================================== ================
-nf                     at most 5.5 dB    5.378     ss_hot                   0.122   extracted core                         met
-gain                   at least 11 dB    16.92     ss_hot                   5.92    extracted core                         met
-nf_vs_bare             at least 1 dB     0.1722    tt                       -0.828  schematic                              not met
-imbalance              at most 1 dB      0.1076    ss_hot                   0.892   extracted core                         met
-imbalance_mismatch     at most 1 dB      0.2079    tt sample 4              0.792   extracted core                         met
-s11                    at most -7 dB     -7.69     ff_cold                  0.69    extracted core                         met
-rollett_k              at least 1        8.657     ff_cold                  7.66    extracted core                         met
-delta                  at most 1         0.7902    ss_cold                  0.21    extracted core                         met
+nf                     at most 5.5 dB    5.402     ss_hot                   0.0978  extracted core                         met
+gain                   at least 11 dB    16.02     ss_hot                   5.02    extracted core                         met
+nf_vs_bare             at least 1 dB     0.1726    tt                       -0.827  schematic                              not met
+imbalance              at most 1 dB      0.1437    ss_cold                  0.856   extracted core                         met
+imbalance_mismatch     at most 1 dB      0.1884    tt sample 3              0.812   extracted core                         met
+s11                    at most -7 dB     -7.68     ff_cold                  0.68    extracted core                         met
+rollett_k              at least 1        1.928     ff_cold                  0.928   extracted core                         met
+delta                  at most 1         0.8119    ss_cold                  0.188   extracted core                         met
 power                  at most 10 mW     7.64      tt                       2.36    extracted core                         met
-function_typical       at least 11 dB    19.3      tt                       8.3     extracted core                         met
-function               at least 11 dB    17.06     ss_hot                   6.06    extracted core                         met
-wakeup                 at most 1000 ns   556.5     ss_cold                  444     extracted core                         met
-model_agreement        at most 0.5 dB    0.0166    ff_cold                  0.483   model and blocks of the extracted core met
-nf_typical             at most 4.5 dB    3.939     tt                       0.561   extracted core                         stretch, met
-phase_error            at most 5 deg     5.521     ff_cold                  -0.521  extracted core                         stretch, not met
-wakeup_peak            at most 1.5 x     1.377     ff_cold                  0.123   extracted core                         met
+function_typical       at least 11 dB    18.63     tt                       7.63    extracted core                         met
+function               at least 11 dB    16.17     ss_hot                   5.17    extracted core                         met
+wakeup                 at most 1000 ns   554.7     ss_cold                  445     extracted core                         met
+model_agreement        at most 0.5 dB    0.0379    ff_cold                  0.462   model and blocks of the extracted core met
+nf_typical             at most 4.5 dB    3.956     tt                       0.544   extracted core                         stretch, met
+phase_error            at most 5 deg     5.654     ss_cold                  -0.654  extracted core                         stretch, not met
+rollett_k_loaded       at least 1        10.87     ff_cold                  9.87    extracted core                         met
+wakeup_peak            at most 1.5 x     1.376     ff_cold                  0.124   extracted core                         met
 model_split            at most 0.05 dB   0         tt                       0.05    model and blocks of the extracted core met
-model_nf               at most 5.5 dB    5.308     ss_hot                   0.192   model and blocks of the extracted core met
-rx_gain                at least 14 dB    19.82     ss_hot                   5.82    schematic                              met
+model_nf               at most 5.5 dB    5.331     ss_hot                   0.169   model and blocks of the extracted core met
+rx_gain                at least 14 dB    19.7      ss_hot                   5.7     schematic                              met
 mixer_gain             at least -1.5 dB  -1.308    ss_hot                   0.192   schematic                              met
-iq_gain                at most 0.2 dB    0.007335  ff_cold                  0.193   schematic                              met
-iq_phase               at most 2 deg     0.1124    ss_hot                   1.89    schematic                              met
-lo_leak                at most -70 dBm   -83.52    ss_hot                   13.5    schematic                              met
-mixer_zin              363 to 675 ohm    1143      ss_hot                   -468    schematic                              not met
+iq_gain                at most 0.2 dB    0.01155   ss_hot                   0.188   schematic                              met
+iq_phase               at most 2 deg     0.09564   ss_cold                  1.9     schematic                              met
+lo_leak                at most -70 dBm   -83.87    ss_hot                   13.9    schematic                              met
+mixer_zin              363 to 675 ohm    1144      ss_hot                   -469    schematic                              not met
 rx_power               at most 12 mW     20.53     tt                       -8.53   schematic                              not met
 iq_rotation            1 to 1            1         tt                       0       schematic                              met
-rx_band                at least 14 dB    19.03     ss_hot flo2=4967000000.0 5.03    schematic                              met
+rx_band                at least 14 dB    17.83     ss_hot flo2=4967000000.0 3.83    schematic                              met
 lo_stopped             1 to 1            1         tt                       0       schematic                              met
 switch_vgs             at most 1.32 V    1.21      ff_cold                  0.11    schematic                              met
 rsw                    70 to 130 ohm     125.5     ss_hot                   4.46    schematic                              met
@@ -56,7 +57,7 @@ aux_noise              at most 1.5 dB    2.03      ss_hot                   -0.5
 aux_phase              at most 15 deg    72.5      ss_cold                  -57.5   schematic                              not met
 aux_headroom           at least 0.05 V   0.3637    ss_cold                  0.314   schematic                              met
 follower_headroom      at least 0.05 V   0.3381    ss_hot                   0.288   schematic                              met
-lna_gain               at least 19 dB    18.13     ss_hot                   -0.872  schematic                              not met
+lna_gain               at least 19 dB    17.86     ss_hot                   -1.14   schematic                              not met
 bias_aux_current       0.291 to 0.309 mA 0.2939    ss_hot                   0.0029  schematic                              met
 bias_lna_current       2.6 to 2.95 mA    2.881     ff_cold                  0.0686  schematic                              met
 powerdown_current      at most 1 uA      0.04217   ss_hot                   0.958   schematic                              met

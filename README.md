@@ -37,7 +37,7 @@ models outside the core (Q 8 at 2.4 GHz, as specified), attached at the top leve
 ## Results
 
 The figures below come from `signoff run signoff/snapbalun.toml` and `signoff run
-signoff/core.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit 6a60cbc (the front end's figures are unchanged from the run before). The whole-circuit rows simulate the
+signoff/core.toml` of 2026-12-25, made by `.ci/run` in a fresh clone of commit 87e08a2. The whole-circuit rows simulate the
 extracted core, with its fingers regrouped into the schematic's instances, and the lumped transformer
 and coils, and the sign-off labels them so. The drop against the bare transformer and the block rows
 are taken on the schematic. Worst means worst over the four corners (tt, ss_hot, ss_cold, ff_cold)
@@ -45,23 +45,24 @@ and, for band figures, over 2.400 to 2.4835 GHz.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
-| NF (dB) | at most 5.5 | 3.94 | 5.38 (ss_hot) | extracted core | met |
-| Gain, EMF to output (dB) | at least 11 | 19.2 | 16.9 (ss_hot) | extracted core | met |
+| NF (dB) | at most 5.5 | 3.96 | 5.40 (ss_hot) | extracted core | met |
+| Gain, EMF to output (dB) | at least 11 | 18.5 | 16.0 (ss_hot) | extracted core | met |
 | NF below the bare transformer's (dB) | at least 1.0, tt | 0.172 | | schematic | not met, out of reach |
-| Amplitude imbalance (dB) | at most 1.0 | 0.08 | 0.11 (ss_hot) | extracted core | met |
-| Imbalance under mismatch, 20 samples (dB) | at most 1.0 | | 0.21 (tt, sample 4) | extracted core | met |
-| S11 (dB) | at most -7 | -8.95 | -7.69 (ff_cold) | extracted core | met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 9.60 | 8.66 (ff_cold) | extracted core | met |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.74 | 0.79 (ss_cold) | extracted core | met |
+| Amplitude imbalance (dB) | at most 1.0 | 0.10 | 0.14 (ss_cold) | extracted core | met |
+| Imbalance under mismatch, 20 samples (dB) | at most 1.0 | | 0.19 (tt, sample 3) | extracted core | met |
+| S11 (dB) | at most -7 | -8.94 | -7.68 (ff_cold) | extracted core | met |
+| Rollett K of the front end alone, 0.1 to 10 GHz | above 1 | 2.84 | 1.93 (ff_cold) | extracted core | met |
+| abs(delta) of the front end alone, 0.1 to 10 GHz | below 1 | 0.76 | 0.81 (ss_cold) | extracted core | met |
+| Rollett K with the mixer stand-in inside the two-port (project row) | above 1 | 12.0 | 10.9 (ff_cold) | extracted core | met |
 | Power (mW) | at most 10, tt | 7.64 | | extracted core | met |
-| Transient gain at 2.44 GHz (dB) | at least 11 | 19.3 | 17.1 (ss_hot) | extracted core | met |
-| Wake-up after pd falls (ns) | at most 1000 | 413 | 556 (ss_cold) | extracted core | met |
+| Transient gain at 2.44 GHz (dB) | at least 11 | 18.6 | 16.2 (ss_hot) | extracted core | met |
+| Wake-up after pd falls (ns) | at most 1000 | 414 | 555 (ss_cold) | extracted core | met |
 | Supply peak after pd falls, over settled | at most 1.5 | 1.25 | 1.38 (ff_cold) | extracted core | met |
-| Model against transistors at 2.44 GHz (dB) | at most 0.5 | 0.015 | 0.017 (ff_cold) | model, blocks of the extracted core | met |
-| NF at tt, stretch (dB) | at most 4.5 | 3.94 | | extracted core | met |
-| Phase error, stretch (deg) | at most 5 | 5.37 | 5.52 (ff_cold) | extracted core | not met |
+| Model against transistors at 2.44 GHz (dB) | at most 0.5 | 0.030 | 0.038 (ff_cold) | model, blocks of the extracted core | met |
+| NF at tt, stretch (dB) | at most 4.5 | 3.96 | | extracted core | met |
+| Phase error, stretch (deg) | at most 5 | 5.50 | 5.65 (ss_cold) | extracted core | not met |
 
-The core alone passes drc and lvs in `signoff/core.toml` (151,011 um2, from 150,610 before Cex grew), and draws 6.37 mA at tt
+The core alone passes drc and lvs in `signoff/core.toml` (155,180 um2), and draws 6.37 mA at tt
 with its transformer and coils. The vaux loop has at least 88 degrees of phase margin and one
 unity-gain crossing at every corner (loop bench, schematic cells), and the start-up bench brings the
 aux current to within 0.001% of its operating point after a 1 us supply ramp at every corner
@@ -71,7 +72,7 @@ The datasheet, `doc/datasheet.rst`, holds the ports, every row's worst corner an
 curves, the model's parameters at each corner, the linearity estimate and the transistors' two-tone,
 the requirement on the mixer and what changed against the published design. The SystemVerilog model
 (`model/snapbalun.sv`) takes its parameters from block runs of the extracted core in the `model`
-bench, and its gain agrees with the whole circuit's within 0.017 dB at every corner.
+bench, and its gain agrees with the whole circuit's within 0.038 dB at every corner.
 
 The rows that are not met are listed with their best figure and reason in `signoff/pending`, which CI
 prints. The causes and the attempts are in `doc/failures.rst`, and the crossing corners outside CI
@@ -152,18 +153,18 @@ of vcm.
 
 The receiver's rows are the project's own, in `signoff/snapbalun.toml`. They run the extracted
 core, mixer and switch drive with the LO path on its schematic, so the sign-off labels them "on the
-schematic". The figures are from `signoff run signoff/snapbalun.toml` of 2026-12-24, made by `.ci/run` in a fresh clone of commit 6a60cbc.
+schematic". The figures are from `signoff run signoff/snapbalun.toml` of 2026-12-25, made by `.ci/run` in a fresh clone of commit 87e08a2.
 
 | Row | Target | tt | Worst | Status |
 |---|---|---|---|---|
-| rx_gain, EMF to baseband I (dB) | at least 14 | 19.98 | 19.82 (ss_hot) | met |
-| rx_band, LO at 2.40 and 2.4835 GHz (dB) | at least 14 | 20.58 | 19.03 (ss_hot, 2.4835 GHz) | met |
+| rx_gain, EMF to baseband I (dB) | at least 14 | 20.28 | 19.70 (ss_hot) | met |
+| rx_band, LO at 2.40 and 2.4835 GHz (dB) | at least 14 | 20.29 | 17.83 (ss_hot, 2.4835 GHz) | met |
 | mixer_gain, baseband I over RF at the mixer (dB) | at least -1.5 | -1.12 | -1.31 (ss_hot) | met |
-| iq_gain (dB) | at most 0.2 | 0.006 | 0.007 (ff_cold) | met |
-| iq_phase, from -90 deg (deg) | at most 2 | 0.008 | 0.11 (ss_hot) | met |
+| iq_gain (dB) | at most 0.2 | 0.001 | 0.012 (ss_hot) | met |
+| iq_phase, from -90 deg (deg) | at most 2 | 0.012 | 0.10 (ss_cold) | met |
 | iq_rotation, Q behind I at 40 MHz | 1 | 1 | 1 (every corner) | met |
-| lo_leak at rfin (dBm) | at most -70 | -84.2 | -83.5 (ss_hot) | met |
-| mixer_zin, parallel (ohm) | 363 to 675 | 795 | 1143 (ss_hot) | not met |
+| lo_leak at rfin (dBm) | at most -70 | -84.2 | -83.9 (ss_hot) | met |
+| mixer_zin, parallel (ohm) | 363 to 675 | 794 | 1144 (ss_hot) | not met |
 | rx_power (mW) | at most 12, tt | 20.5 | | not met |
 | rsw, at the gate's settled top (ohm) | 70 to 130 | 94 | 78 to 126 | met |
 | rsw 50 mV above / below vcm (ohm) | 70 to 130 | 110 / 82 | 149 (ss_hot) / 69 (ff_cold) | not met |
@@ -177,10 +178,11 @@ schematic". The figures are from `signoff run signoff/snapbalun.toml` of 2026-12
 | lo_divides at 4.80, 4.967, 5.5 GHz | 1 | 1 | 1 (every corner) | met |
 | lo_power (mW) | at most 4, tt | 12.7 | | not met |
 
-The front end's gain from the EMF to outp - outn into the real mixer is 21.1 dB at tt and 20.9 (ff_cold) to 22.9 (ss_cold)
+The front end's gain from the EMF to outp - outn into the real mixer is 21.4 dB at tt and 21.0 (ss_hot) to 22.9 (ss_cold)
 dB over the corners (`rx` bench). The mixer's input shunts about 79 to 80 fF a side at 2.445 GHz
-against mixer_load's 27 fF, but the band edges stay within 0.4 dB of the centre (`band` and
-`rotation` benches), so the load coils were not retuned.
+against mixer_load's 27 fF. With the tone 40 MHz above the LO, the gain at the band's LO edges
+stays within 0.55 dB of the gain at an LO of 2.44 GHz (`band` and `rotation` benches, worst at
+ss_cold), and falls with frequency at tt and the ss corners, so the load coils were not retuned.
 
 The waveforms behind the rows at their worst corner were read from the same benches in `signoff
 sim` runs at ss_hot, with vb 10 mV above the CI run's: the gates swing from about 0.33 V to 1.38 V, adjacent gates
@@ -188,7 +190,9 @@ cross just under vcm + Vth, and the pulses are rounded at the top, which is why 
 After the 2xLO stops, the last pulses lift two gates above the threshold for a few ns, and every
 gate then settles to vb, under the threshold, well within the 50 ns. Baseband I and Q are clean
 40 and 5 MHz sinusoids with Q 90 degrees behind I and a DC offset of 3 to 5 mV from the LO's
-self-mixing.
+self-mixing. In the CI run of commit 87e08a2, a sine fit to the `rx` bench's last 200 ns at each
+corner gives Q 89.9 to 90.0 degrees behind I, a DC offset of 2.4 to 5.2 mV and a residue of 2.5 to
+5.9% of the 5 MHz amplitude.
 
 We made three trades on the receiver.
 
@@ -223,24 +227,26 @@ estimate.
 
 ## CI budget
 
-CPU time of one run, from the ngspice logs of CI's run on this machine (commit 6a60cbc,
-2026-12-24), and the count of runs in `make test`:
+CPU time of one run, from the ngspice logs of CI's run on this machine (commit 87e08a2,
+2026-12-25), and the count of runs in `make test`. This machine ran the LO path's unchanged
+`lo` bench 2.6 times slower (3648 s against 1386 s for the 36 runs) than the machine of the run
+of 2026-12-24, so every time here is about that much longer than the same design took there.
 
 | Part | Runs | CPU a run | Note |
 |---|---|---|---|
-| rx bench | 4 corners | 383 to 439 s | slowest at ff_cold; 5 ps steps over 300 ns |
-| rotation bench | 4 corners | 89 to 97 s | 60 ns through the whole receiver, slowest at tt |
-| band bench | 4 corners at 2xLO of 4.80 and 4.967 GHz | 75 to 84 s | about 60 ns each, slowest at tt |
-| lo_order fault | 4 corners of rotation | about 90 s | iq_rotation reruns at every corner |
-| lo bench | 4 corners at 4.80, 4.88, 4.967 and 5.5 GHz, and 20 mismatch samples at tt | 33 to 43 s | 1386 s for the 36 |
-| lostop bench | 4 corners | 56 to 60 s | 100 ns of the LO path, mixer and switch drive |
-| switch_wakeup bench | 4 corners | 23 to 28 s | two transients a run |
-| front-end and block benches, model bench | 1 to 24 a bench | tran 112 to 133 s, the others less | as in the run before |
+| rx bench | 4 corners | 966 to 1099 s | 5 ps steps over 300 ns |
+| rotation bench | 4 corners | 219 to 250 s | 60 ns through the whole receiver |
+| band bench | 4 corners at 2xLO of 4.80 and 4.967 GHz | 191 to 265 s | about 60 ns each |
+| lo_order fault | 4 corners of rotation | 212 to 256 s | iq_rotation reruns at every corner |
+| lo bench | 4 corners at 4.80, 4.88, 4.967 and 5.5 GHz, and 20 mismatch samples at tt | 85 to 116 s | 3648 s for the 36 |
+| lostop bench | 4 corners | 117 to 138 s | 100 ns of the LO path, mixer and switch drive |
+| switch_wakeup bench | 4 corners | 61 to 77 s | two transients a run |
+| front-end and block benches, model bench | 1 to 24 a bench | not printed in their logs | |
 | core, mixer, switch drive, LO path: extraction, drc, lvs, pex, rows | 1 each | under 1 minute each | the core's fault too |
 
-The `spec` group of `signoff/snapbalun.toml` took 660 s and its three faults 172 s on 8 cores, and
-the whole `.ci/run` in a fresh clone with an empty HOME took about 16 minutes, against the 20 minute
-target. The rx runs set the critical path, so a machine with fewer cores stretches the run roughly
+The `spec` group of `signoff/snapbalun.toml` took 1661 s and its three faults 486 s on 8 cores,
+and the whole `.ci/run` in a fresh clone with an empty HOME took 40 minutes, over the
+specification's aim of 30 minutes on this machine. The rx runs set the critical path, so a machine with fewer cores stretches the run roughly
 in proportion to the CPU time.
 
 ## Design notes
@@ -254,9 +260,16 @@ in proportion to the CPU time.
   the drop against the bare transformer to 0.17 dB (table in `doc/failures.rst`).
 - M3/M4 are 600 um in 15 instances at 2.8 mA a side, behind Cc 18 pF, with Cex 1.5 pF and 1.0 nH
   degeneration coils. The total gate capacitance sets both S11 and NF. Cex is the smallest that
-  keeps 0.5 dB of S11 margin at ff_cold on the extracted core (-7.69 dB, against -7.09 dB at 1.4 pF),
+  keeps 0.5 dB of S11 margin at ff_cold on the extracted core (-7.68 dB, against -7.09 dB at 1.4 pF),
   at 0.12 dB of NF at ss_hot. A larger Cc would give the same margin, but 22 pF lifts the supply's
   peak after pd falls to 1.51 times its settled current, so Cc stays at 18 pF.
+- Each output has a series RC to vdd: 1 kohm of rppd and a 10 fF MIM, with about 8 fF more from
+  the drawn net. The drawn cascodes couple each drain to its source by 13.5 fF, which with M5's gm
+  and the capacitance at dp turns the differential output conductance negative from 5 to 10 GHz;
+  the RC loads the outputs there, and the front end's own K is at least 1.93 (ff_cold). M5's and M6's
+  drains are joined on Metal1 above the fingers with no Metal2 over them, which keeps the coupling
+  at 13.5 fF. The two cost 0.9 dB of gain and 0.02 dB of NF at ss_hot against the core drawn
+  without them (CI runs of commits 6a60cbc and 87e08a2).
 - The vaux line comes from a replica of M1 over one M2 finger and a loop that holds the reference
   leg at the s2 voltage, so M2's current does not follow DIBL with the supply. The aux current stays
   within 2.1% of 0.3 mA over the corners (bias bench, schematic).
