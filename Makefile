@@ -110,8 +110,8 @@ datasheet: $(EXTRACTED) python-deps model-deps
 crossings: python-deps
 	crossings/run.sh
 
-# A transistor two-tone of the front end into the mixer load at tt, outside CI (about 15 minutes
-# on one core)
+# A transistor two-tone of the front end into the mixer load at tt, outside CI (29 minutes on one
+# core on the slowest machine it has run on)
 .PHONY: twotone
 twotone: build/extracted/core_grouped.spice python-deps
 	signoff sim twotone/twotone.toml twotone --corner tt --out build/twotone -j 1

@@ -120,11 +120,11 @@ device sets the figure.
 
 ``make twotone`` runs a two-tone transient of the transistors at tt (extracted core, lumped
 transformer and coils, into the mixer load). Tones at 2.44 and 2.45 GHz from -30 to -20 dBm each give
-third-order products at 2.43 and 2.46 GHz with a slope of 3 and an input IIP3 of 3.2 dBm, with 19.5 dB
-of gain (run of 2026-12-24, on the design before the outputs' damping RC). The gm3 estimate is 2.6 dB above the transistors at tt, and the aux pair
-and the cascode, which it leaves out, are the likely cause; no run has split the two. The model keeps
-the estimate, because CI can make it at every corner, so the chip's simulations should allow 2.6 dB
-less IIP3 than the model's parameter.
+third-order products at 2.43 and 2.46 GHz with a slope of 3.02 and an input IIP3 of 4.0 dBm, with
+18.8 dB of gain (``make twotone`` of 2026-12-25 on commit 098f4e0). The gm3 estimate, 6.0 dBm at tt,
+is 2.0 dB above the transistors, and the aux pair and the cascode, which it leaves out, are the likely
+cause; no run has split the two. The model keeps the estimate, because CI can make it at every
+corner, so the chip's simulations should allow 2.0 dB less IIP3 than the model's parameter.
 
 Model
 -----

@@ -301,6 +301,6 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that f
 | `make test` | the same set-up, the Python tests, the model's testbench in Icarus and Verilator, `signoff/pending`, and `signoff run` on each configuration in `signoff/` |
 | `make datasheet` | a fresh `signoff run` of `signoff/snapbalun.toml`, then the datasheet's plots and tables from it |
 | `make crossings` | the block and whole-circuit benches at the crossing corners outside CI (`doc/crossings.rst`) |
-| `make twotone` | a transistor two-tone of the front end into the mixer load at tt, outside CI (about 15 minutes on one core) |
+| `make twotone` | a transistor two-tone of the front end into the mixer load at tt, outside CI (29 minutes on one core on this machine) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
