@@ -149,7 +149,7 @@ def up_to_m3(x, y, first="m1"):
 
 class Mos:
     """A MOS PCell with a poly gate bar to a contact at its left, sources joined below on Metal1
-    and drains joined above on Metal2."""
+    and drains joined above on Metal2 (on Metal1 for the devices in COMB)."""
 
     def __init__(self, name, nets):
         self.kind, w, l, ng, _ = SIZES[name]
@@ -186,25 +186,24 @@ class Mos:
         sx, sy = ox + sources[0], oy - 0.46
         up_to_m3(sx, sy)
 
-        # drains
+        # drains: joined on Metal2 above Metal1 strips, or for COMB on Metal1 alone
         if self.name in COMB:
             # Metal2 over the fingers adds to the drain-source coupling that turns the
             # cascode's output negative at high frequency
+            bar = "m1"
             for cx in drains:
                 rect("m1", ox + cx - 0.08, oy + wf - 0.1, ox + cx + 0.08, oy + wf + 1.02)
-            rect("m1", ox + drains[0] - 0.13, oy + wf + 0.70, ox + drains[-1] + 0.13, oy + wf + 1.02)
-            dx, dy = ox + drains[-1], oy + wf + 0.86
-            up_to_m3(dx, dy)
-            return [(gate, gx, gy, "up"), (source, sx, sy, "up"), (drain, dx, dy, "up")]
-        rows = [wf / 2] if wf < 1.2 else [0.3 + 0.6 * k for k in range(int((wf - 0.6) / 0.6) + 1)]
-        for cx in drains:
-            rect("m1", ox + cx - 0.13, oy, ox + cx + 0.13, oy + wf)
-            for row in rows:
-                square("via1", ox + cx, oy + row, 0.19)
-            rect("m2", ox + cx - 0.13, oy + rows[0] - 0.15, ox + cx + 0.13, oy + wf + 1.02)
-        rect("m2", ox + drains[0] - 0.13, oy + wf + 0.70, ox + drains[-1] + 0.13, oy + wf + 1.02)
+        else:
+            bar = "m2"
+            rows = [wf / 2] if wf < 1.2 else [0.3 + 0.6 * k for k in range(int((wf - 0.6) / 0.6) + 1)]
+            for cx in drains:
+                rect("m1", ox + cx - 0.13, oy, ox + cx + 0.13, oy + wf)
+                for row in rows:
+                    square("via1", ox + cx, oy + row, 0.19)
+                rect("m2", ox + cx - 0.13, oy + rows[0] - 0.15, ox + cx + 0.13, oy + wf + 1.02)
+        rect(bar, ox + drains[0] - 0.13, oy + wf + 0.70, ox + drains[-1] + 0.13, oy + wf + 1.02)
         dx, dy = ox + drains[-1], oy + wf + 0.86
-        up_to_m3(dx, dy, first="m2")
+        up_to_m3(dx, dy, first=bar)
         return [(gate, gx, gy, "up"), (source, sx, sy, "up"), (drain, dx, dy, "up")]
 
 
