@@ -184,13 +184,17 @@ against mixer_load's 27 fF. With the tone 40 MHz above the LO, the gain at the b
 stays within 0.55 dB of the gain at an LO of 2.44 GHz (`band` and `rotation` benches, worst at
 ss_cold), and falls with frequency at tt and the ss corners, so the load coils were not retuned.
 
-The waveforms behind the rows at their worst corner were read from the same benches in `signoff
-sim` runs at ss_hot, with vb 10 mV above the CI run's: the gates swing from about 0.33 V to 1.38 V, adjacent gates
-cross just under vcm + Vth, and the pulses are rounded at the top, which is why lo_duty reads low.
-After the 2xLO stops, the last pulses lift two gates above the threshold for a few ns, and every
-gate then settles to vb, under the threshold, well within the 50 ns. Baseband I and Q are clean
-40 and 5 MHz sinusoids with Q 90 degrees behind I and a DC offset of 3 to 5 mV from the LO's
-self-mixing. In the CI run of commit 87e08a2, a sine fit to the `rx` bench's last 200 ns at each
+The waveforms behind the rows were read at ss_hot, the worst corner of rx_gain. In a `signoff
+sim` run of the `rx` bench on commit b222202 (2026-12-25, extracted core, mixer and LO path on the
+schematic), with the switch gates and vcm + Vth also saved, the gates swing from 0.23 V to 1.32 V
+against a threshold of 0.82 to 0.84 V, so each top is 0.49 V above it. Each gate is above the
+threshold 21.6% of the time and no two are above it at once. The pulses are rounded at the top,
+which is why lo_duty reads low. Baseband I and Q are 5 MHz sinusoids of 9.66 and 9.65 mV with Q
+89.9 degrees behind I. They carry a steady DC offset of 4.1 mV (I) and 4.5 mV (Q), and a fit of DC,
+drift and the 5 MHz sine leaves a residue of 2% rms of the amplitude. Earlier `signoff sim` runs at ss_hot, with vb 10 mV above the present
+one, showed the following. After the 2xLO stops (`lostop` bench), the last pulses lift two gates
+above the threshold for a few ns, and every gate then settles to vb, under the threshold, well
+within the 50 ns. At the 40 MHz IF, I and Q were clean sinusoids with Q 90 degrees behind I. In the CI run of commit 87e08a2, a sine fit to the `rx` bench's last 200 ns at each
 corner gives Q 89.9 to 90.0 degrees behind I, a DC offset of 2.4 to 5.2 mV and a residue of 2.5 to
 5.9% of the 5 MHz amplitude.
 
@@ -245,9 +249,11 @@ of 2026-12-24, so every time here is about that much longer than the same design
 | core, mixer, switch drive, LO path: extraction, drc, lvs, pex, rows | 1 each | under 1 minute each | the core's fault too |
 
 The `spec` group of `signoff/snapbalun.toml` took 1661 s and its three faults 486 s on 8 cores,
-and the whole `.ci/run` in a fresh clone with an empty HOME took 40 minutes, over the
-specification's aim of 30 minutes on this machine. The rx runs set the critical path, so a machine with fewer cores stretches the run roughly
-in proportion to the CPU time.
+and the whole `.ci/run` in a fresh clone with an empty HOME took 40 minutes. On another 8-core
+machine, `.ci/run` on commit b0e9c90 (2026-12-25) took 30 minutes, with the `spec` group at
+969 s and the faults at 247 s. The first is over the specification's aim of 30 minutes and the second at it, and both
+are over the 20 minutes planned for CI with every block drawn. The rx runs set the critical path, so a
+machine with fewer cores stretches the run roughly in proportion to the CPU time.
 
 ## Design notes
 
